@@ -4,13 +4,28 @@
 CELLS   := bias input_stage output_stage servo_core
 XSCHEM  := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 CONFIG  := signoff/aros.toml
-PYTHON  ?= python3
+
+# Every Python step, the benches' post scripts too, runs in the project's venv
+BASE_PYTHON ?= /usr/bin/python3
+VENV        := build/venv
+PYTHON      := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic test signoff channel budget clean schematics
+.PHONY: all netlists logic venv test signoff channel budget clean
 
-all: netlists logic
+all: venv netlists logic
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
 
 # ----------------------------------------------------------------------------
 # Schematic netlists
@@ -48,16 +63,8 @@ signoff: all
 channel: all
 	signoff sim $(CONFIG) channel --corner tt
 
-budget:
+budget: venv
 	$(PYTHON) -m aros.budget
 
 clean:
 	rm -rf build spec
-
-# ----------------------------------------------------------------------------
-# Leaf schematics, drawn by their generators
-# ----------------------------------------------------------------------------
-schematics:
-	$(PYTHON) cells/draft/bias.py
-	$(PYTHON) cells/draft/amps.py
-	$(PYTHON) cells/draft/servo.py
