@@ -13,7 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic venv test signoff channel budget clean
+.PHONY: all netlists logic venv test signoff channel budget clean equivalence
 
 all: venv netlists logic
 
@@ -68,3 +68,24 @@ budget: venv
 
 clean:
 	rm -rf build spec
+
+# ----------------------------------------------------------------------------
+# Redrawn sheets against an earlier commit (make equivalence BASE=commit)
+# ----------------------------------------------------------------------------
+COMPARED ?= servo_core
+NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
+
+equivalence: netlists
+	@test -n "$(BASE)" || (echo "give BASE=commit"; exit 1)
+	rm -rf build/base && mkdir -p build/base build/equivalence
+	git archive $(BASE) cells xschemrc | tar -x -C build/base
+	cd build/base && for cell in $(COMPARED); do \
+	  xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o build/netlist cells/$$cell.sch || exit 1; done
+	for cell in $(COMPARED); do \
+	  sed 's/^\*\*\.\(subckt\|ends\)/.\1/' build/base/build/netlist/$$cell.spice > build/equivalence/$$cell.base.spice; \
+	  sed 's/^\*\*\.\(subckt\|ends\)/.\1/' build/netlist/$$cell.spice > build/equivalence/$$cell.now.spice; \
+	  netgen -batch lvs "build/equivalence/$$cell.base.spice $$cell" "build/equivalence/$$cell.now.spice $$cell" \
+	    $(NETGEN_SETUP) build/equivalence/$$cell.out > /dev/null; \
+	  grep -q "^Final result: Circuits match uniquely" build/equivalence/$$cell.out && \
+	    ! grep -q "Property errors were found" build/equivalence/$$cell.out || (echo "$$cell differs from $(BASE)"; exit 1); \
+	  echo "$$cell equals its netlist at $(BASE)"; done
