@@ -13,7 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic venv test signoff channel budget clean equivalence
+.PHONY: all netlists logic venv test signoff channel budget clean equivalence release
 
 all: venv netlists logic
 
@@ -62,6 +62,10 @@ signoff: all
 
 channel: all
 	signoff sim $(CONFIG) channel --corner tt
+
+# Settling after servo_off is released, at each corner
+release: all
+	status=0; for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) release --corner $$corner || status=1; done; exit $$status
 
 budget: venv
 	$(PYTHON) -m aros.budget
