@@ -127,6 +127,24 @@ def pole_zero_mismatch_pct(pole, zero):
 
 
 # ----------------------------------------------------------------------------
+# Closed-loop gain of an inverting stage
+# ----------------------------------------------------------------------------
+def inverting_gain_error(v1, vx, vfb):
+    """Closed-loop gain against -Zf/R input to feedback node, as a complex ratio less one.
+
+    v1 drives R2 into the summing node vx, and Zf returns from vfb. The currents
+    through R2 and Zf are equal, so the ideal gain -Zf/R2 is -(vx - vfb)/(v1 - vx).
+    """
+    v1, vx, vfb = (complex(value) for value in (v1, vx, vfb))
+    if not all(map(np.isfinite, (v1, vx, vfb))):
+        raise MeasureError("gain error needs finite node voltages")
+    if v1 == 0 or v1 == vx or vx == vfb:
+        raise MeasureError("gain error needs a driven stage with current through R2 and Zf")
+    ideal = -(vx - vfb) / (v1 - vx)
+    return (vfb / v1) / ideal - 1
+
+
+# ----------------------------------------------------------------------------
 # Offset suppression
 # ----------------------------------------------------------------------------
 def suppression_db(open_gain, offset, output_shift):

@@ -55,9 +55,9 @@ C {devices/lab_pin.sym} 420 -1130 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 -1100 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {20 uA tail, 2x ib} 380 -1055 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -1100 0 0 {name=Mcmtail
-W=20
+W=40
 L=1
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 820 -1070 0 1 {name=l23 sig_type=std_logic lab=cm_tail}
 C {devices/lab_pin.sym} 780 -1100 0 0 {name=l24 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 820 -1130 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 -1100 0 1 {name=l26 sig_type=std_logic lab=vdd}
-T {10 uA CMFB tail} 780 -1055 0 0 0.2 0.2 {}
+T {20 uA CMFB tail, 2x ib} 780 -1055 0 0 0.2 0.2 {}
 T {First stage} -40 -960 0 0 0.35 0.35 {}
 L 4 -40 -935 136 -935 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -860 0 0 {name=Minp
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 420 -890 0 1 {name=l39 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 420 -860 0 1 {name=l40 sig_type=std_logic lab=tail}
 T {100 um2 for offset, 10 uA} 380 -815 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=Mloadn
-W=5.5
+W=16.5
 L=4
 nf=11
 mult=1
@@ -127,9 +127,9 @@ C {devices/lab_pin.sym} 20 -730 0 1 {name=l43 sig_type=std_logic lab=mid_n}
 C {devices/lab_pin.sym} -20 -700 0 0 {name=l44 sig_type=std_logic lab=cm_mirror}
 C {devices/lab_pin.sym} 20 -670 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -700 0 1 {name=l46 sig_type=std_logic lab=vss}
-T {11 uA, long L for low gm} -20 -655 0 0 0.2 0.2 {}
+T {11 uA, W/L 4 keeps cm_mirror low} -20 -655 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -700 0 0 {name=Mloadp
-W=5.5
+W=16.5
 L=4
 nf=11
 mult=1
@@ -145,13 +145,13 @@ C {devices/lab_pin.sym} 420 -730 0 1 {name=l49 sig_type=std_logic lab=mid_p}
 C {devices/lab_pin.sym} 380 -700 0 0 {name=l50 sig_type=std_logic lab=cm_mirror}
 C {devices/lab_pin.sym} 420 -670 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 -700 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {11 uA, long L for low gm} 380 -655 0 0 0.2 0.2 {}
+T {11 uA, W/L 4 keeps cm_mirror low} 380 -655 0 0 0.2 0.2 {}
 T {Common-mode feedback and start-up bleed} 760 -960 0 0 0.35 0.35 {}
 L 4 760 -935 1384 -935 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -860 0 0 {name=Mcmsense
-W=20
+W=40
 L=2
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -165,11 +165,11 @@ C {devices/lab_pin.sym} 820 -830 0 1 {name=l57 sig_type=std_logic lab=cm_mirror}
 C {devices/lab_pin.sym} 780 -860 0 0 {name=l58 sig_type=std_logic lab=cm_sense}
 C {devices/lab_pin.sym} 820 -890 0 1 {name=l59 sig_type=std_logic lab=cm_tail}
 C {devices/lab_pin.sym} 820 -860 0 1 {name=l60 sig_type=std_logic lab=cm_tail}
-T {5 uA CM sense half} 780 -815 0 0 0.2 0.2 {}
+T {10 uA CM sense half} 780 -815 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -860 0 0 {name=Mcmref
-W=20
+W=40
 L=2
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 1220 -830 0 1 {name=l63 sig_type=std_logic lab=cm_dump}
 C {devices/lab_pin.sym} 1180 -860 0 0 {name=l64 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 1220 -890 0 1 {name=l65 sig_type=std_logic lab=cm_tail}
 C {devices/lab_pin.sym} 1220 -860 0 1 {name=l66 sig_type=std_logic lab=cm_tail}
-T {5 uA reference half} 1180 -815 0 0 0.2 0.2 {}
+T {10 uA reference half} 1180 -815 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -860 0 0 {name=Mbleedp
 W=8
 L=4
@@ -221,9 +221,9 @@ C {devices/lab_pin.sym} 2020 -890 0 1 {name=l77 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2020 -860 0 1 {name=l78 sig_type=std_logic lab=vdd}
 T {1 uA, lifts mid nodes with the pair off} 1980 -815 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -700 0 0 {name=Mcmdiode
-W=2.5
+W=15
 L=4
-nf=5
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -237,11 +237,11 @@ C {devices/lab_pin.sym} 820 -730 0 1 {name=l81 sig_type=std_logic lab=cm_mirror}
 C {devices/lab_pin.sym} 780 -700 0 0 {name=l82 sig_type=std_logic lab=cm_mirror}
 C {devices/lab_pin.sym} 820 -670 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 -700 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {5 uA, 5/11 of a load} 780 -655 0 0 0.2 0.2 {}
+T {10 uA, 10/11 of a load} 780 -655 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -700 0 0 {name=Mcmdump
-W=2.5
+W=15
 L=4
-nf=5
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

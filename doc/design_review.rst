@@ -91,4 +91,4 @@ The table below lists every finding with its severity, its fix and its cover.
 2. Start-up of the stages
 =========================
 
-Each stage's first-stage outputs carry a 1 uA bleed from a long low-Vt device. While the output common mode is high the CMFB turns the loads off, and the bleed then turns the output drivers on, so the outputs come down with the input pair cut off. The startup bench ramps the whole channel from 0 V over 10 us and over 1 ms, with every node starting at 0 V, and fails unless the common modes of the summing nodes, V1, Vx, the outputs and the servo outputs all sit within 30 mV of vref 200 us after the ramp.
+The input stage's first-stage outputs carry a 1 uA bleed from a long low-Vt device. While the output common mode is high the CMFB turns the loads off, and the bleed then turns the output drivers on, so the outputs come down with the input pair cut off. The output stage's first stage is folded, and its 5 uA top sources feed the driver gates whatever the input pair does, so they do the same duty when the CMFB turns the sinks off. The startup bench ramps the whole channel from 0 V over 10 us and over 1 ms, with every node starting at 0 V, and fails unless the common modes of the summing nodes, V1, Vx, the outputs and the servo outputs all sit within 30 mV of vref 200 us after the ramp.

@@ -3,6 +3,8 @@
 * ----------------------------------------------------------------------------
 * The EMF follows the bench node emf (volts against ground). Rc rises
 * 0.34 %/K from 20 kohm at 25 C.
+* The poles bench holds r_coil at 25 C through its instance temperature;
+* every other bench leaves it at the corner's temperature.
 
 .subckt coil a b emf
 e_emf a x emf 0 1

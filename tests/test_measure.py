@@ -150,6 +150,47 @@ def test_mismatch_sign_and_scale():
 
 
 # ----------------------------------------------------------------------------
+# Closed-loop gain of an inverting stage
+# ----------------------------------------------------------------------------
+def inverting_stage(gain, r2=40e3, zf=2.76e6, v1=1.0):
+    """Node voltages of R2 into an amplifier of gain -gain with feedback Zf."""
+    vx = v1 / (1 + (1 + gain) * r2 / zf)
+    return v1, vx, -gain * vx
+
+
+def test_gain_error_of_finite_amplifier():
+    # Noise gain 70 against A = 1000 and 7000
+    assert measure.inverting_gain_error(*inverting_stage(1000.0)) == pytest.approx(-70 / 1070)
+    assert measure.inverting_gain_error(*inverting_stage(7000.0)) == pytest.approx(-70 / 7070)
+    assert measure.inverting_gain_error(*inverting_stage(500.0)) == pytest.approx(-70 / 570)
+
+
+def test_gain_error_with_complex_feedback_and_gain():
+    zf = 1 / (1 / 2.76e6 + 1 / (41.8e3 + 1 / (2j * math.pi * 200 * 28.4e-12)))
+    gain = 2e4 / (1 + 1j * 200 / 250)
+    noise = 1 + zf / 40e3
+    error = measure.inverting_gain_error(*inverting_stage(gain, zf=zf))
+    assert error == pytest.approx(-noise / (noise + gain))
+    # Noise gain 69.3 against |A| = 15600 at 200 Hz
+    assert abs(error) == pytest.approx(0.00444, abs=5e-5)
+
+
+def test_gain_error_sign_follows_summing_node():
+    v1, vx, vfb = inverting_stage(1000.0)
+    # A summing node read with the wrong polarity makes a low gain read high
+    assert measure.inverting_gain_error(v1, -vx, vfb) == pytest.approx(0.066, abs=0.001)
+
+
+def test_gain_error_refuses_undriven_or_garbled_nodes():
+    with pytest.raises(MeasureError):
+        measure.inverting_gain_error(0.0, 0.0, 0.0)
+    with pytest.raises(MeasureError):
+        measure.inverting_gain_error(1.0, 0.5, 0.5)
+    with pytest.raises(MeasureError):
+        measure.inverting_gain_error(1.0, float("nan"), -69.0)
+
+
+# ----------------------------------------------------------------------------
 # Suppression
 # ----------------------------------------------------------------------------
 def test_suppression_of_negative_loop():

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from aros import channel, logvalues, offset, poles, stability, startup
+from aros import channel, logvalues, offset, poles, stability, stage_gain, startup
 from aros.logvalues import BenchError
 
 TT = offset.budget.named_corner("tt")
@@ -185,3 +185,92 @@ def test_poles_find_pole_and_zero_of_channel_shape():
     # Swapped roles give the other sign
     fp1, fz2 = poles.pole_and_zero(freq, 4.0 / ((1 + s / 135e3) * (1 + s / 10e6)), across / (1 + s / 133e3), across)
     assert poles.measure.pole_zero_mismatch_pct(fp1, fz2) == pytest.approx(-1.48, abs=0.01)
+
+
+def write_poles_run(folder, coil_ohm):
+    freq = np.logspace(3, np.log10(5e6), 200)
+    s = 1j * freq
+    v1 = 4.0 / ((1 + s / 133e3) * (1 + s / 10e6))
+    across = 1 / (1 + s / 2e3)
+    branch = across / (1 + s / 135e3)
+    columns = [freq]
+    for value in (v1, branch, across):
+        columns += [value.real, value.imag]
+    np.savetxt(folder / "poles_ac", np.column_stack(columns))
+    (folder / "run.log").write_text(f"coil_ohm = {coil_ohm}\n")
+
+
+def test_poles_hold_the_coil_at_25c():
+    poles.coil_held(20e3)
+    # 125 C and -40 C values of the coil
+    with pytest.raises(BenchError):
+        poles.coil_held(26.8e3)
+    with pytest.raises(BenchError):
+        poles.coil_held(15.58e3)
+    with pytest.raises(BenchError):
+        poles.coil_held(float("nan"))
+
+
+def test_poles_run_reads_coil_and_corner(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    write_poles_run(tmp_path, 2.0e4)
+    figures = dict(poles.run(tmp_path))
+    assert figures["mismatch_pct"] == pytest.approx(100 * 2 / 133, rel=1e-3)
+    # 133 kHz against 1/(2 pi 40 kohm 28.4 pF) = 140.1 kHz
+    assert figures["fp1_shift_pct"] == pytest.approx(-5.07, abs=0.01)
+    write_poles_run(tmp_path, 2.68e4)
+    with pytest.raises(BenchError):
+        poles.run(tmp_path)
+    (tmp_path / "run.log").write_text("coil_ohm = failed\n")
+    with pytest.raises(BenchError):
+        poles.run(tmp_path)
+    write_poles_run(tmp_path, 2.0e4)
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    with pytest.raises(ValueError):
+        poles.run(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Output-stage gain
+# ----------------------------------------------------------------------------
+def write_stage_gain(folder, rows):
+    np.savetxt(folder / "stage_gain_ac", np.array(rows, ndmin=2))
+
+
+def stage_nodes(gain, noise=70.0):
+    vx = 1 / (1 + (1 + gain) / (noise - 1))
+    return 1.0, vx, -gain * vx
+
+
+def test_stage_gain_of_known_amplifier():
+    v1, vx, vfb = stage_nodes(7000.0)
+    figures = dict(stage_gain.figures(200.0, v1, vx, vfb))
+    # Noise gain 70 against A = 7000: 0.99 % low
+    assert figures["a2_gain_error_pct"] == pytest.approx(-100 * 70 / 7070, rel=1e-6)
+    assert figures["a2_error_vector_pct"] == pytest.approx(100 * 70 / 7070, rel=1e-6)
+    assert figures["a2_sum_motion_pct"] == pytest.approx(100 * vx, rel=1e-6)
+    low = dict(stage_gain.figures(200.0, *stage_nodes(3500.0)))
+    assert low["a2_gain_error_pct"] == pytest.approx(-100 * 70 / 3570, rel=1e-6)
+
+
+def test_stage_gain_reads_one_frequency(tmp_path):
+    v1, vx, vfb = stage_nodes(7000.0)
+    write_stage_gain(tmp_path, [200, v1, 0, vx, 0, vfb, 0])
+    figures = dict(stage_gain.run(tmp_path))
+    assert figures["a2_gain_error_pct"] == pytest.approx(-0.990, abs=1e-3)
+    write_stage_gain(tmp_path, [[200, v1, 0, vx, 0, vfb, 0], [400, v1, 0, vx, 0, vfb, 0]])
+    with pytest.raises(BenchError):
+        stage_gain.run(tmp_path)
+    write_stage_gain(tmp_path, [200, v1, 0, vx, 0])
+    with pytest.raises(BenchError):
+        stage_gain.run(tmp_path)
+    (tmp_path / "stage_gain_ac").unlink()
+    with pytest.raises(BenchError):
+        stage_gain.run(tmp_path)
+
+
+def test_stage_gain_refuses_dead_stage():
+    with pytest.raises(ValueError):
+        stage_gain.figures(200.0, 0.0, 0.0, 0.0)
+    with pytest.raises(BenchError):
+        stage_gain.figures(0.0, *stage_nodes(7000.0))

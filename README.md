@@ -28,7 +28,7 @@ The leaf cells are xschem schematics drawn by the scripts in `cells/draft/`, and
 |---|---|---|
 | bias | `cells/bias.sch` | constant-gm reference with start-up, three cascoded 10 uA sinks |
 | input_stage | `cells/input_stage.sch` | A1, fully differential two-stage Miller with CMFB; R1 = 22 units of 1.82 kohm, C1 = 8 MIM units (28.4 pF) |
-| output_stage | `cells/output_stage.sch` | A2 with its CMFB; R2 = 22 units, R3 = 23 units, C3 = C1, R4 = 2.76 Mohm |
+| output_stage | `cells/output_stage.sch` | A2, two-stage Miller with a folded-cascode first stage and its CMFB; R2 = 22 units, R3 = 23 units, C3 = C1, R4 = 2.76 Mohm |
 | servo_core | `cells/servo_core.sch` | folded-cascode servo amplifier, input chopper, two current-domain output quads, Miller stage, CMFB, Cint = 73.4 pF MIM per side, servo_off switches |
 | chopper, chopper_mbb | `cells/chopper*.sch` | CMOS cross-coupled switch quads with their own phase drivers, break-before-make and make-before-break |
 | servo | `spice/servo.spice` | servo_core, four Rs of 20 Mohm and two Rfb of 309 kohm |
