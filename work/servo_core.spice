@@ -14,15 +14,15 @@ XMPoutn ao_n ib vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=30 nf=6 ad='int((nf+1)/2) 
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMPoutp ao_p ib vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=30 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* L4: now feeds only the PMOS cascode reference, on its own node vbnm
+* now feeds only the PMOS cascode reference, on its own node vbnm
 XMPcasbias vbnm ib vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMPcasref vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* L4: gate moved to vbnm, so the PMOS cascode bias is unchanged
+* gate on vbnm, so that the PMOS cascode bias stays as it was
 XMNcasref vbpc vbnm vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* L4: moved to vbnm, no longer the NMOS cascode gate
+* on vbnm, no longer the NMOS cascode gate bias
 XMNcasbias vbnm vbnm vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xchopin chop ina inb gp gn vdd vss chopper
@@ -35,12 +35,10 @@ XMPcasn s1n vbpc pcn vdd sky130_fd_pr__pfet_01v8 L=2 W=32 nf=1 ad='int((nf+1)/2)
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMPcasp s1p vbpc pcp vdd sky130_fd_pr__pfet_01v8 L=2 W=32 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* L4: doubled from 32/2; their threshold mismatch sits outside both quads and reaches the residual
-* at 28 uV per mV with the lower folding-node voltage
+* doubled from 32/2 (both cascodes): their threshold mismatch sits outside both quads and
+* reaches the residual at about 20 uV per mV
 XMNcasn s1n vbnc ncn vss sky130_fd_pr__nfet_01v8 L=2 W=64 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* L4: doubled from 32/2; their threshold mismatch sits outside both quads and reaches the residual
-* at 28 uV per mV with the lower folding-node voltage
 XMNcasp s1p vbnc ncp vss sky130_fd_pr__nfet_01v8 L=2 W=64 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xchopsink chop da db ncn ncp vdd vss chopper_mbb
@@ -66,64 +64,75 @@ XMPcma cmctl cm cmtail cmtail sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad='int((
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMPcmb cmdump vref cmtail cmtail sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* L4: doubled with the signal cascodes, so that the CMFB diode keeps the sinks' drain voltage
+* doubled with the signal cascodes (also XMNdumpcas), so that the CMFB diode keeps the sinks' drain voltage
 XMNcmcas cmctl vbnc cmx vss sky130_fd_pr__nfet_01v8 L=2 W=48 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMNcmctl cmx cmctl vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* L4: doubled with the signal cascodes, so that the CMFB diode keeps the sinks' drain voltage
 XMNdumpcas cmdump vbnc cmy vss sky130_fd_pr__nfet_01v8 L=2 W=48 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMNcmdump cmy cmdump vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* L4: one finger of XMPbias, 2.5 uA into the NMOS cascode replica
-XMPcasrep vbnc ib vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
+* 1.25 uA into the NMOS cascode replica
+XMPcasrep vbnc ib vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* L4: replica of XMNcasn/XMNcasp at their current density, so vbnc sits one cascode Vgs above vbnx
-XMNcasrep vbnc vbnc vbnx vss sky130_fd_pr__nfet_01v8 L=2 W=32 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
+* replica of XMNcasn and XMNcasp at their current density, so vbnc sits one cascode Vgs above vbnx
+XMNcasrep vbnc vbnc vbnx vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* L4: sets the folding-node voltage to I R, which follows the overdrive of the constant-gm bias
-XRcasx vbnx vss vss sky130_fd_pr__res_high_po W=0.35 L=100 mult=1 m=1
-* L1: the servo_off gates that sat in series with Rfb (XMNfbp, XMPfbp, XMNfbn, XMPfbn) are removed,
-* so intp and intn drive Rfb directly; the inverter now drives only the park switches
+* 10 uA into the second-stage replica and the divider
+XMPdiv vbnd ib vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* replica of XMNoutn and XMNoutp near their current density, so vbnd follows the second stage's Vgs
+XMNoutrep vbnd vbnd vss vss sky130_fd_pr__nfet_01v8 L=1 W=9 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* divider that puts the folding nodes (vbnx, and ncn, ncp through the cascodes) at 0.47 of the
+* second stage's Vgs plus 47 mV from the replica current, 0.36 to 0.37 V at every corner, so that the
+* cascodes keep the rest of the room that the second stage's Vgs leaves them (the old diode bias
+* put them 17 mV above vdsat at ff_hot)
+XRdivt vbnd vbnx vss sky130_fd_pr__res_high_po W=0.35 L=80 mult=1 m=1
+XRdivb vbnx vss vss sky130_fd_pr__res_high_po W=0.35 L=72 mult=1 m=1
+* the servo_off gates that sat in series with Rfb (XMNfbp, XMPfbp, XMNfbn, XMPfbn) are removed,
+* and intp and intn drive Rfb directly; this inverter now drives only the park switches
 XMPoff servo_on servo_off vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMNoff servo_on servo_off vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* L2: parks intp on ina through parkp, shorting Cint
+* MOS capacitor, about 1.7 pF, that holds vbnc at the CMFB loop's crossover, because the divider
+* raised its source impedance to about 60 kohm
+XMNcasdec vss vbnc vss vss sky130_fd_pr__nfet_01v8 L=10 W=20 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* park switches: while servo_off = 1 each T-switch shorts Cint, so the amplifier sits in unity
+* feedback and its CMFB holds intp, intn, ina and inb at vref; outer half, on intp
 XMNparkop intp servo_off parkp vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* L2: PMOS half of the same gate
+* PMOS half of the outer switch
 XMPparkop parkp servo_on intp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* L2: inner half of the T-switch; long, because its leakage into ina reaches the output through Rs
+* inner half, touching ina; long for low leakage, because any current into ina reaches the output
+* through Rs at about 1.4 mV per pA
 XMNparkip parkp servo_off ina vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* L2: PMOS half of the inner switch
+* PMOS half of the inner switch
 XMPparkip ina servo_on parkp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* L2: holds parkp at vref while the servo runs, so the inner switch sees almost no voltage
+* holds parkp at vref while the servo runs, so the inner switch sees only the few mV between ina
+* and vref
 XMNclampp parkp servo_on vref vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* L2: PMOS half of the clamp
+* PMOS half of the clamp
 XMPclampp vref servo_off parkp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* L2: parks intn on inb through parkn, shorting Cint
+* park switches of intn and inb, the same as on the other side
 XMNparkon intn servo_off parkn vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* L2: PMOS half of the same gate
 XMPparkon parkn servo_on intn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* L2: inner half of the T-switch; long, because its leakage into inb reaches the output through Rs
 XMNparkin parkn servo_off inb vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* L2: PMOS half of the inner switch
 XMPparkin inb servo_on parkn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* L2: holds parkn at vref while the servo runs, so the inner switch sees almost no voltage
 XMNclampn parkn servo_on vref vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* L2: PMOS half of the clamp
 XMPclampn vref servo_off parkn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XCintp0 ina intp sky130_fd_pr__cap_mim_m3_1 W=27.5 L=27.5 MF=1 m=1
@@ -271,23 +280,17 @@ XMPcd2 cn cb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1 ad='int((nf+1)/2)
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMNcd2 cn cb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* L3: low-Vt NMOS, min size; its threshold spread is 22 mV against 56 mV for a min-size nfet_01v8,
-* and it conducts at 0.7 V at ss_cold (17 kohm, against 200 kohm)
+* low-Vt NMOS at minimum size (all four switches): its threshold spread, 22 mV, sets the charge that
+* each gate node hands from one input to the other at every phase change (56 mV for a minimum
+* nfet_01v8), and it conducts at 0.7 V at ss_cold (17 kohm, against 200 kohm)
 XMNswax a sn x vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* L3: PMOS halves XMPswax, XMPswby, XMPsway, XMPswbx removed. At 0.7 V they barely conduct (1.9 Mohm at tt,
-* 140 Mohm at ss_cold), yet their threshold mismatch moves the charge that each gate node
-* hands from one input to the other at every phase change
-* L3: low-Vt NMOS, min size; its threshold spread is 22 mV against 56 mV for a min-size nfet_01v8,
-* and it conducts at 0.7 V at ss_cold (17 kohm, against 200 kohm)
+* PMOS halves XMPswax, XMPswby, XMPsway and XMPswbx are removed. At 0.7 V they barely conduct
+* (1.9 Mohm at tt, 140 Mohm at ss_cold), yet their threshold mismatch added to the charge
 XMNswby b sn y vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* L3: low-Vt NMOS, min size; its threshold spread is 22 mV against 56 mV for a min-size nfet_01v8,
-* and it conducts at 0.7 V at ss_cold (17 kohm, against 200 kohm)
 XMNsway a cn y vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* L3: low-Vt NMOS, min size; its threshold spread is 22 mV against 56 mV for a min-size nfet_01v8,
-* and it conducts at 0.7 V at ss_cold (17 kohm, against 200 kohm)
 XMNswbx b cn x vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 .ends
