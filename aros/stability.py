@@ -16,6 +16,8 @@ LOOPS = (
     ("pm_servo_amp_deg", "amp", "dm"),
     ("pm_servo_cm_deg", "amp", "cm"),
 )
+# Operating points, test offset in millivolts
+OFFSETS_MV = (0, 10)
 # A negative loop starts near 0 degrees and a positive one near 180
 DC_PHASE_LIMIT = 90.0
 
@@ -40,15 +42,33 @@ def loop_gain(voltage_run, current_run, mode):
     return freq, measure.middlebrook(voltage_ratio, current_ratio)
 
 
+def worst_point(points):
+    """The (margin, unity) pair with the lower margin among the operating points, each given as
+    (offset_mv, margin, dc_phase, unity). A positive loop at any point is an error."""
+    points = list(points)
+    if not points:
+        raise BenchError("no operating point to judge")
+    for offset_mv, margin, dc_phase, unity in points:
+        if abs(dc_phase) > DC_PHASE_LIMIT:
+            raise BenchError(f"loop gain at {offset_mv} mV has {dc_phase:.0f} deg at DC, so the loop is positive")
+    margin = measure.worst(point[1] for point in points)
+    unity = next(point[3] for point in points if point[1] == margin)
+    return margin, unity
+
+
 def margins(folder):
     out = []
     for name, probe, mode in LOOPS:
-        voltage_run = read_columns(folder / f"stab_{probe}_{mode}_v", 4)
-        current_run = read_columns(folder / f"stab_{probe}_{mode}_i", 2)
-        freq, loop = loop_gain(voltage_run, current_run, mode)
-        margin, dc_phase, unity = measure.loop_margin(freq, loop)
-        if abs(dc_phase) > DC_PHASE_LIMIT:
-            raise BenchError(f"{name}: loop gain has {dc_phase:.0f} deg at DC, so the loop is positive")
+        points = []
+        for offset_mv in OFFSETS_MV:
+            voltage_run = read_columns(folder / f"stab_{probe}_{mode}_v_{offset_mv}", 4)
+            current_run = read_columns(folder / f"stab_{probe}_{mode}_i_{offset_mv}", 2)
+            freq, loop = loop_gain(voltage_run, current_run, mode)
+            points.append((offset_mv, *measure.loop_margin(freq, loop)))
+        try:
+            margin, unity = worst_point(points)
+        except BenchError as error:
+            raise BenchError(f"{name}: {error}") from None
         out += [(name, margin), (name.replace("pm_", "ugf_").replace("_deg", "_hz"), unity)]
     return out
 

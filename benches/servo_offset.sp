@@ -16,15 +16,15 @@ voff      offs    0       0
 roff      offs    servo_off 100
 
 * device under test
-xdut ina inb intp intn fbp fbn chop servo_off vref ib vdd 0 servo_core
+xdut ina inb intp intn chop servo_off vref ib vdd 0 servo_core
 
 * unity feedback through ammeters
 vsensea   intp    ina     0
 vsenseb   intn    inb     0
 
 * injection load
-rfbp      fbp     vref    310k
-rfbn      fbn     vref    310k
+rfbp      intp    vref    310k
+rfbn      intn    vref    310k
 
 * probes in uV and pA
 bresidual residual 0      v = (v(intp) - v(intn)) * 1e6
@@ -33,8 +33,10 @@ bcurrentb currentb 0      v = i(vsenseb) * 1e12
 
 * The default gmin of 1 pS across every junction would read as a leak of
 * about 0.4 pA per input switch, so it is lowered. The charge tolerances
-* keep the averaged switch current from drifting with the time step.
-.options gmin=1e-15 abstol=1e-15 chgtol=1e-18
+* keep the averaged switch current from drifting with the time step. The
+* charge left per period is about 1e-3 of each switching spike, and the
+* default reltol put up to 1 pA of integration error on the currents.
+.options gmin=1e-15 abstol=1e-15 chgtol=1e-18 reltol=1e-4
 
 * 10 periods of settling, then 20 whole periods averaged
 .tran 10n 300u 0 100n

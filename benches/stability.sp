@@ -5,9 +5,11 @@ AROS stability bench: seven loop gains by Tian's method
 * Each loop is broken across a series element with a bench source (voltage
 * injection) and fed at the same node by a bench current source (current
 * injection). The amplifiers are broken at their output links (ao side
-* drives, port side loads); the servo loop across its servo_off switch.
-* Sources with zero AC amplitude short the element they straddle, so all
-* probes stay in place and each run drives one pair.
+* drives, port side loads); the servo loop at the metal links between Vint
+* and Rfb. Sources with zero AC amplitude short the element they straddle,
+* so all probes stay in place and each run drives one pair. Every loop is
+* taken at the 0 mV operating point and again with the 10 mV test offset,
+* which the servo holds; the files carry the offset in millivolts.
 *
 * The stage loops are swept from 100 Hz. Below the servo's band a break at
 * A1's output also opens the servo's path through R1, which is positive and
@@ -43,94 +45,103 @@ v_amp_n xdut.xservo.intn         xdut.xservo.xcore.ao_n dc 0 ac 0
 i_amp_p 0 xdut.xservo.xcore.ao_p dc 0 ac 0
 i_amp_n 0 xdut.xservo.xcore.ao_n dc 0 ac 0
 
-* Servo loop across the servo_off switches
-v_srv_p xdut.xservo.fbp          xdut.xservo.intp dc 0 ac 0
-v_srv_n xdut.xservo.fbn          xdut.xservo.intn dc 0 ac 0
+* Servo loop across the links from Vint to Rfb
+v_srv_p xdut.xservo.injp         xdut.xservo.intp dc 0 ac 0
+v_srv_n xdut.xservo.injn         xdut.xservo.intn dc 0 ac 0
 i_srv_p 0 xdut.xservo.intp       dc 0 ac 0
 i_srv_n 0 xdut.xservo.intn       dc 0 ac 0
 
 .control
 set wr_singlescale
-op
 
-* Input stage, differential and common mode
-alter v_in_p acmag = 0.5
-alter v_in_n acmag = 0.5
-alter v_in_n acphase = 180
-ac dec 20 100 1g
-wrdata stab_in_dm_v v(xdut.xin.ao_p) v(xdut.xin.ao_n) v(xdut.v1p) v(xdut.v1n)
-alter v_in_n acphase = 0
-ac dec 20 100 1g
-wrdata stab_in_cm_v v(xdut.xin.ao_p) v(xdut.xin.ao_n) v(xdut.v1p) v(xdut.v1n)
-alter v_in_p acmag = 0
-alter v_in_n acmag = 0
-alter i_in_p acmag = 1
-alter i_in_n acmag = 1
-alter i_in_n acphase = 180
-ac dec 20 100 1g
-wrdata stab_in_dm_i i(v_in_p) i(v_in_n)
-alter i_in_n acphase = 0
-ac dec 20 100 1g
-wrdata stab_in_cm_i i(v_in_p) i(v_in_n)
-alter i_in_p acmag = 0
-alter i_in_n acmag = 0
+foreach millivolts 0 10
+  let offset_volts = $millivolts / 1000
+  alter v_offset dc = $&offset_volts
+  op
 
-* Output stage, differential and common mode
-alter v_out_p acmag = 0.5
-alter v_out_n acmag = 0.5
-alter v_out_n acphase = 180
-ac dec 20 100 1g
-wrdata stab_out_dm_v v(xdut.xout.ao_p) v(xdut.xout.ao_n) v(out_p) v(out_n)
-alter v_out_n acphase = 0
-ac dec 20 100 1g
-wrdata stab_out_cm_v v(xdut.xout.ao_p) v(xdut.xout.ao_n) v(out_p) v(out_n)
-alter v_out_p acmag = 0
-alter v_out_n acmag = 0
-alter i_out_p acmag = 1
-alter i_out_n acmag = 1
-alter i_out_n acphase = 180
-ac dec 20 100 1g
-wrdata stab_out_dm_i i(v_out_p) i(v_out_n)
-alter i_out_n acphase = 0
-ac dec 20 100 1g
-wrdata stab_out_cm_i i(v_out_p) i(v_out_n)
-alter i_out_p acmag = 0
-alter i_out_n acmag = 0
+  * Input stage, differential and common mode
+  alter v_in_p acmag = 0.5
+  alter v_in_n acmag = 0.5
+  alter v_in_n acphase = 180
+  ac dec 20 100 1g
+  wrdata stab_in_dm_v_$millivolts v(xdut.xin.ao_p) v(xdut.xin.ao_n) v(xdut.v1p) v(xdut.v1n)
+  alter v_in_n acphase = 0
+  ac dec 20 100 1g
+  wrdata stab_in_cm_v_$millivolts v(xdut.xin.ao_p) v(xdut.xin.ao_n) v(xdut.v1p) v(xdut.v1n)
+  alter v_in_p acmag = 0
+  alter v_in_n acmag = 0
+  alter i_in_p acmag = 1
+  alter i_in_n acmag = 1
+  alter i_in_n acphase = 180
+  ac dec 20 100 1g
+  wrdata stab_in_dm_i_$millivolts i(v_in_p) i(v_in_n)
+  alter i_in_n acphase = 0
+  ac dec 20 100 1g
+  wrdata stab_in_cm_i_$millivolts i(v_in_p) i(v_in_n)
+  alter i_in_p acmag = 0
+  alter i_in_n acmag = 0
 
-* Servo amplifier in its integrator, differential and common mode
-alter v_amp_p acmag = 0.5
-alter v_amp_n acmag = 0.5
-alter v_amp_n acphase = 180
-ac dec 20 1u 1g
-wrdata stab_amp_dm_v v(xdut.xservo.xcore.ao_p) v(xdut.xservo.xcore.ao_n) v(xdut.xservo.intp) v(xdut.xservo.intn)
-alter v_amp_n acphase = 0
-ac dec 20 1u 1g
-wrdata stab_amp_cm_v v(xdut.xservo.xcore.ao_p) v(xdut.xservo.xcore.ao_n) v(xdut.xservo.intp) v(xdut.xservo.intn)
-alter v_amp_p acmag = 0
-alter v_amp_n acmag = 0
-alter i_amp_p acmag = 1
-alter i_amp_n acmag = 1
-alter i_amp_n acphase = 180
-ac dec 20 1u 1g
-wrdata stab_amp_dm_i i(v_amp_p) i(v_amp_n)
-alter i_amp_n acphase = 0
-ac dec 20 1u 1g
-wrdata stab_amp_cm_i i(v_amp_p) i(v_amp_n)
-alter i_amp_p acmag = 0
-alter i_amp_n acmag = 0
+  * Output stage, differential and common mode
+  alter v_out_p acmag = 0.5
+  alter v_out_n acmag = 0.5
+  alter v_out_n acphase = 180
+  ac dec 20 100 1g
+  wrdata stab_out_dm_v_$millivolts v(xdut.xout.ao_p) v(xdut.xout.ao_n) v(out_p) v(out_n)
+  alter v_out_n acphase = 0
+  ac dec 20 100 1g
+  wrdata stab_out_cm_v_$millivolts v(xdut.xout.ao_p) v(xdut.xout.ao_n) v(out_p) v(out_n)
+  alter v_out_p acmag = 0
+  alter v_out_n acmag = 0
+  alter i_out_p acmag = 1
+  alter i_out_n acmag = 1
+  alter i_out_n acphase = 180
+  ac dec 20 100 1g
+  wrdata stab_out_dm_i_$millivolts i(v_out_p) i(v_out_n)
+  alter i_out_n acphase = 0
+  ac dec 20 100 1g
+  wrdata stab_out_cm_i_$millivolts i(v_out_p) i(v_out_n)
+  alter i_out_p acmag = 0
+  alter i_out_n acmag = 0
 
-* Servo loop, differential
-alter v_srv_p acmag = 0.5
-alter v_srv_n acmag = 0.5
-alter v_srv_n acphase = 180
-ac dec 20 1u 1g
-wrdata stab_srv_dm_v v(xdut.xservo.intp) v(xdut.xservo.intn) v(xdut.xservo.fbp) v(xdut.xservo.fbn)
-alter v_srv_p acmag = 0
-alter v_srv_n acmag = 0
-alter i_srv_p acmag = 1
-alter i_srv_n acmag = 1
-alter i_srv_n acphase = 180
-ac dec 20 1u 1g
-wrdata stab_srv_dm_i i(v_srv_p) i(v_srv_n)
+  * Servo amplifier in its integrator, differential and common mode
+  alter v_amp_p acmag = 0.5
+  alter v_amp_n acmag = 0.5
+  alter v_amp_n acphase = 180
+  ac dec 20 1u 1g
+  wrdata stab_amp_dm_v_$millivolts v(xdut.xservo.xcore.ao_p) v(xdut.xservo.xcore.ao_n) v(xdut.xservo.intp) v(xdut.xservo.intn)
+  alter v_amp_n acphase = 0
+  ac dec 20 1u 1g
+  wrdata stab_amp_cm_v_$millivolts v(xdut.xservo.xcore.ao_p) v(xdut.xservo.xcore.ao_n) v(xdut.xservo.intp) v(xdut.xservo.intn)
+  alter v_amp_p acmag = 0
+  alter v_amp_n acmag = 0
+  alter i_amp_p acmag = 1
+  alter i_amp_n acmag = 1
+  alter i_amp_n acphase = 180
+  ac dec 20 1u 1g
+  wrdata stab_amp_dm_i_$millivolts i(v_amp_p) i(v_amp_n)
+  alter i_amp_n acphase = 0
+  ac dec 20 1u 1g
+  wrdata stab_amp_cm_i_$millivolts i(v_amp_p) i(v_amp_n)
+  alter i_amp_p acmag = 0
+  alter i_amp_n acmag = 0
+
+  * Servo loop, differential
+  alter v_srv_p acmag = 0.5
+  alter v_srv_n acmag = 0.5
+  alter v_srv_n acphase = 180
+  ac dec 20 1u 1g
+  wrdata stab_srv_dm_v_$millivolts v(xdut.xservo.intp) v(xdut.xservo.intn) v(xdut.xservo.injp) v(xdut.xservo.injn)
+  alter v_srv_p acmag = 0
+  alter v_srv_n acmag = 0
+  alter i_srv_p acmag = 1
+  alter i_srv_n acmag = 1
+  alter i_srv_n acphase = 180
+  ac dec 20 1u 1g
+  wrdata stab_srv_dm_i_$millivolts i(v_srv_p) i(v_srv_n)
+  alter v_srv_n acphase = 0
+  alter i_srv_p acmag = 0
+  alter i_srv_n acmag = 0
+  alter i_srv_n acphase = 0
+end
 .endc
 .end

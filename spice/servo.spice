@@ -3,12 +3,13 @@
 * ----------------------------------------------------------------------------
 * Each Rs pair sums V1p with Vxn into ina and V1n with Vxp into inb, so
 * ina - inb is half the voltage across both R2. The injection is crossed
-* exactly once: fbn feeds the summing node whose R1 returns from outp
-* (sumn), fbp the one whose R1 returns from outn (sump). Same-side wiring
-* closes the loop positively.
+* exactly once: intn feeds the summing node whose R1 returns from outp
+* (sumn), intp the one whose R1 returns from outn (sump). Same-side wiring
+* closes the loop positively. Nothing but a one-square metal link sits
+* between Vint and Rfb, and the stability bench breaks the loop there.
 
 .subckt servo v1p v1n vxp vxn sump sumn chop servo_off vref ib vdd vss
-xcore ina inb intp intn fbp fbn chop servo_off vref ib vdd vss servo_core
+xcore ina inb intp intn chop servo_off vref ib vdd vss servo_core
 
 * Rs sensing network
 xrs_ap v1p ina vss rs_chain
@@ -17,16 +18,16 @@ xrs_bn v1n inb vss rs_chain
 xrs_bp vxp inb vss rs_chain
 
 * Rfb injection, crossed once
-xrfb_p fbp sump vss rfb_chain
-xrfb_n fbn sumn vss rfb_chain
+rlink_p intp injp sky130_fd_pr__res_generic_m1 w=1 l=1
+rlink_n intn injn sky130_fd_pr__res_generic_m1 w=1 l=1
+xrfb_p  injp sump vss rfb_chain
+xrfb_n  injn sumn vss rfb_chain
 
 * Estimated wire loads on servo_core ports
 c_wire_ina       ina       vss 30f
 c_wire_inb       inb       vss 30f
 c_wire_intp      intp      vss 50f
 c_wire_intn      intn      vss 50f
-c_wire_fbp       fbp       vss 50f
-c_wire_fbn       fbn       vss 50f
 c_wire_chop      chop      vss 20f
 c_wire_servo_off servo_off vss 20f
 .ends servo

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from aros import channel, logvalues, offset, poles, stability, startup
+from aros import channel, logvalues, offset, poles, stability, startup, supply_rejection
 from aros.logvalues import BenchError
 
 TT = offset.budget.named_corner("tt")
@@ -44,7 +44,7 @@ def test_log_values_ignore_garbled_number(tmp_path):
 # Offset
 # ----------------------------------------------------------------------------
 def offset_values(**changes):
-    values = {"a_open": 350.0, "out_open": 0.001, "vd": 1.8}
+    values = {"a_open": 350.0, "out_open": 0.001, "vd": 1.8, "park_p": -0.004, "park_n": 0.003}
     for phase, shift in (("crossed", 0.01), ("straight", 0.02)):
         values |= {f"out_zero_{phase}": 0.0, f"out_ten_{phase}": shift,
                    f"int_p_{phase}": -0.2, f"int_n_{phase}": 0.2}
@@ -69,6 +69,31 @@ def test_offset_swing_adds_a1_offset_to_measured_swing():
 def test_offset_positive_loop_is_negative():
     figures = dict(offset.figures(offset_values(out_ten_crossed=-0.01), TT))
     assert figures["suppression_db"] < -40
+
+
+def test_offset_parked_takes_larger_side_in_either_order():
+    assert dict(offset.figures(offset_values(), TT))["parked_mv"] == pytest.approx(4.0)
+    swapped = offset_values(park_p=0.003, park_n=-0.004)
+    assert dict(offset.figures(swapped, TT))["parked_mv"] == pytest.approx(4.0)
+    assert dict(offset.figures(offset_values(park_p=0.0121, park_n=-0.006), TT))["parked_mv"] == pytest.approx(12.1)
+
+
+def test_offset_fails_unparked_servo():
+    # A wound-up integrator sits near a rail
+    with pytest.raises(BenchError, match="parked"):
+        offset.figures(offset_values(park_p=-0.696, park_n=0.71), TT)
+    with pytest.raises(BenchError):
+        offset.figures(offset_values(park_n=0.0201), TT)
+    with pytest.raises(BenchError):
+        offset.figures(offset_values(park_p=float("nan")), TT)
+
+
+def test_offset_refuses_missing_parked_point(tmp_path):
+    values = offset_values()
+    log = tmp_path / "run.log"
+    log.write_text("".join(f"{name} = {value}\n" for name, value in values.items() if name != "park_n"))
+    with pytest.raises(BenchError, match="park_n"):
+        offset.run(tmp_path)
 
 
 def test_offset_refuses_clipped_open_loop_point():
@@ -161,6 +186,57 @@ def test_stability_refuses_mismatched_sweeps():
         stability.loop_gain(voltage, (freq * 2, currents), "dm")
 
 
+def write_injections(folder, loops, offset_mv):
+    """wrdata files of every probe for the given loop gain per probe and mode."""
+    for (probe, mode), loop in loops.items():
+        freq, voltage, current = injected_runs(loop, 0.3, mode)
+        for kind, (_, columns) in (("v", voltage), ("i", current)):
+            data = np.column_stack([freq] + [part for column in columns for part in (column.real, column.imag)])
+            np.savetxt(folder / f"stab_{probe}_{mode}_{kind}_{offset_mv}", data)
+
+
+def test_stability_takes_worse_offset_in_either_order(tmp_path):
+    freq = np.logspace(-3, 9, 241)
+
+    def loop(second_pole):
+        return 1e4 / ((1 + 1j * freq / 10) * (1 + 1j * freq / second_pole))
+
+    # Unity near 1e5 Hz: a second pole at 1e5 Hz leaves about 52 degrees, at 1e6 Hz about 84
+    probes = [(probe, mode) for _, probe, mode in stability.LOOPS]
+    for low_mv, high_mv in ((0, 10), (10, 0)):
+        folder = tmp_path / f"order_{low_mv}"
+        folder.mkdir()
+        write_injections(folder, {key: loop(1e6) for key in probes}, high_mv)
+        write_injections(folder, {key: loop(1e5) for key in probes}, low_mv)
+        figures = dict(stability.margins(folder))
+        expected, _, unity = stability.measure.loop_margin(freq, loop(1e5))
+        assert figures["pm_servo_loop_deg"] == pytest.approx(expected, abs=1e-6)
+        assert 45 < figures["pm_input_diff_deg"] < 60
+        assert figures["ugf_servo_loop_hz"] == pytest.approx(unity)
+
+
+def test_stability_worst_point_picks_lower_margin_and_its_unity():
+    assert stability.worst_point([(0, 62.0, 1.0, 3e3), (10, 58.0, -2.0, 4e3)]) == (58.0, 4e3)
+    assert stability.worst_point([(0, 58.0, 1.0, 4e3), (10, 62.0, -2.0, 3e3)]) == (58.0, 4e3)
+
+
+def test_stability_fails_positive_loop_at_either_point():
+    with pytest.raises(BenchError, match="10 mV"):
+        stability.worst_point([(0, 62.0, 1.0, 3e3), (10, 70.0, 179.0, 4e3)])
+    with pytest.raises(BenchError, match="0 mV"):
+        stability.worst_point([(0, 62.0, -178.0, 3e3), (10, 70.0, 0.0, 4e3)])
+    with pytest.raises(BenchError):
+        stability.worst_point([])
+
+
+def test_stability_refuses_missing_offset_run(tmp_path):
+    freq = np.logspace(-3, 9, 241)
+    loop = 1e4 / ((1 + 1j * freq / 10) * (1 + 1j * freq / 1e6))
+    write_injections(tmp_path, {(probe, mode): loop for _, probe, mode in stability.LOOPS}, 0)
+    with pytest.raises(BenchError, match="_10"):
+        stability.margins(tmp_path)
+
+
 def test_stability_reads_wrdata_columns(tmp_path):
     path = tmp_path / "stab"
     path.write_text("1 1 0 2 0\n10 1 0 2 0\n")
@@ -185,3 +261,47 @@ def test_poles_find_pole_and_zero_of_channel_shape():
     # Swapped roles give the other sign
     fp1, fz2 = poles.pole_and_zero(freq, 4.0 / ((1 + s / 135e3) * (1 + s / 10e6)), across / (1 + s / 133e3), across)
     assert poles.measure.pole_zero_mismatch_pct(fp1, fz2) == pytest.approx(-1.48, abs=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Supply rejection
+# ----------------------------------------------------------------------------
+def rejection_values(**changes):
+    values = {"out_crossed": 0.0003, "out_straight": 0.0003}
+    for phase in supply_rejection.PHASES:
+        for freq in supply_rejection.FREQUENCIES:
+            values |= {f"emf_{phase}_{freq}": 270.0, f"vdd_{phase}_{freq}": 2.7e-3}
+    return values | changes
+
+
+def test_rejection_of_known_gains():
+    # 270 V/V from the EMF against 2.7 mV/V from the supply: 100 dB
+    assert supply_rejection.rejection_db(270.0, 2.7e-3) == pytest.approx(100.0)
+    assert supply_rejection.rejection_db(270.0, 5.4e-3) == pytest.approx(100.0 - 6.0206, abs=1e-3)
+    # Gains swapped give the other sign
+    assert supply_rejection.rejection_db(2.7e-3, 270.0) == pytest.approx(-100.0)
+
+
+def test_rejection_takes_worst_phase_and_frequency_in_either_order():
+    first = dict(supply_rejection.figures(rejection_values(vdd_crossed_10k=2.7e-2)))
+    second = dict(supply_rejection.figures(rejection_values(vdd_straight_10k=2.7e-2)))
+    assert first["rejection_db"] == pytest.approx(80.0)
+    assert second["rejection_db"] == pytest.approx(80.0)
+    assert first["rejection_crossed_10k_db"] == pytest.approx(80.0)
+    assert first["rejection_straight_10k_db"] == pytest.approx(100.0)
+    assert dict(supply_rejection.figures(rejection_values(emf_straight_100k=27.0)))["rejection_db"] == pytest.approx(80.0)
+
+
+def test_rejection_fails_unbalanced_or_garbled_input(tmp_path):
+    with pytest.raises(BenchError, match="balance"):
+        supply_rejection.figures(rejection_values(out_straight=1.3))
+    with pytest.raises(BenchError):
+        supply_rejection.figures(rejection_values(vdd_crossed_1k=0.0))
+    with pytest.raises(BenchError):
+        supply_rejection.figures(rejection_values(emf_crossed_1k=float("nan")))
+    log = tmp_path / "run.log"
+    log.write_text("".join(f"{name} = {value}\n" for name, value in rejection_values().items() if name != "vdd_straight_100k"))
+    with pytest.raises(BenchError, match="vdd_straight_100k"):
+        supply_rejection.run(tmp_path)
+    log.write_text("".join(f"{name} = {value}\n" for name, value in rejection_values().items()))
+    assert dict(supply_rejection.run(tmp_path))["rejection_db"] == pytest.approx(100.0)

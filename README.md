@@ -15,7 +15,7 @@ The single-ended equivalent is drawn below. Every path is fully differential, th
             |  stage     Rs       Rs         stage
             |            +--[ chop | servo amplifier | chop ]--+ Vint
             |                 Cint from Vint to the servo inputs|
-            +--- Rfb (crossed once) <--- servo_off switches ----+
+            +--- Rfb (crossed once) <-----------------------------+
    clk 1.6 MHz --> [ chop_clock ] --> chop 100 kHz, servo_off
                    [ bias, constant gm ] --> 10 uA to each amplifier
 ```
@@ -29,7 +29,7 @@ The leaf cells are xschem schematics drawn by the scripts in `cells/draft/`, and
 | bias | `cells/bias.sch` | constant-gm reference with start-up, three cascoded 10 uA sinks |
 | input_stage | `cells/input_stage.sch` | A1, fully differential two-stage Miller with CMFB; R1 = 22 units of 1.82 kohm, C1 = 8 MIM units (28.4 pF) |
 | output_stage | `cells/output_stage.sch` | A2 with its CMFB; R2 = 22 units, R3 = 23 units, C3 = C1, R4 = 2.76 Mohm |
-| servo_core | `cells/servo_core.sch` | folded-cascode servo amplifier, input chopper, two current-domain output quads, Miller stage, CMFB, Cint = 73.4 pF MIM per side, servo_off switches |
+| servo_core | `cells/servo_core.sch` | folded-cascode servo amplifier, input chopper, two current-domain output quads, Miller stage, CMFB, Cint = 73.4 pF MIM per side, park switches across Cint |
 | chopper, chopper_mbb | `cells/chopper*.sch` | CMOS cross-coupled switch quads with their own phase drivers, break-before-make and make-before-break |
 | servo | `spice/servo.spice` | servo_core, four Rs of 20 Mohm and two Rfb of 309 kohm |
 | aros | `spice/aros.spice` | the channel, with estimated wire loads on the leaves' ports |
@@ -45,7 +45,7 @@ The channel's ports are listed below.
 | coil_p, coil_n | input | coil terminals, the input stage's summing nodes |
 | out_p, out_n | output | differential output, common mode at vref |
 | chop | input | chopper phase, 0 = crossed, 1 = straight |
-| servo_off | input | 0 = servo injects through Rfb, 1 = injection open |
+| servo_off | input | 0 = servo runs, 1 = integrator parked at zero (Cint shorted, servo outputs at vref) |
 
 ## 3. Results
 
@@ -108,4 +108,4 @@ make test
 
 The list in `signoff/pending` holds every row, cell and fault that is not built or not met, each with its reason. The Verilog-A model and its two benches, the logic's own bench, reset test and OpenROAD flow, the layout of servo_core, and the planted faults in the model, the layout and the logic are not built yet.
 
-The DC current into each servo input, which the servo_offset bench measures, has a sigma of 4.3 pA over 30 samples, against the 1 pA that the error budget allots. Through Rs it reaches the output at about 1.4 mV per pA, so at 3 sigma it alone would take most of the 20 mV output offset limit. The output_offset row, which is judged on the model, will show it, and servo_core has to bring this current down before that row can be met.
+The DC current into each servo input, which the servo_offset bench measures, had a sigma of 4.3 pA over 30 samples in the first cut, against the 1 pA that the error budget allots. Through Rs it reaches the output at about 1.4 mV per pA. The input chopper now switches with low-Vt NMOS devices alone, and the current has a sigma of 0.85 pA and a mean of 0.05 pA (|mean| + 3 sigma of 2.6 pA, held by a row of the project's own at 3.5 pA). The error budget still carries 1 pA for this term.
