@@ -33,9 +33,9 @@ bcurrentb currentb 0      v = i(vsenseb) * 1e12
 
 * The default gmin of 1 pS across every junction would read as a leak of
 * about 0.4 pA per input switch, so it is lowered. The charge tolerances
-* keep the averaged switch current from drifting with the time step. The
-* charge left per period is about 1e-3 of each switching spike, and the
-* default reltol put up to 1 pA of integration error on the currents.
+* keep the averaged switch current from drifting with the time step. With
+* the default reltol the averaged currents moved by up to 1 pA against a run
+* at reltol 1e-5 and 20 ns steps; at 1e-4 they agree within 0.05 pA.
 .options gmin=1e-15 abstol=1e-15 chgtol=1e-18 reltol=1e-4
 
 * 10 periods of settling, then 20 whole periods averaged
