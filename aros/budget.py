@@ -67,6 +67,25 @@ class Design:
     })
 
 
+@dataclass(frozen=True)
+class Spread:
+    mean: float
+    sigma: float
+
+
+# Measured at tt over 30 fixed-seed samples, schematic netlists: A1 and A2 from
+# the stage_offset bench, the servo terms from the servo_offset bench. The input
+# current is the difference of the currents into ina and inb.
+@dataclass(frozen=True)
+class Measured:
+    a1_offset: Spread = Spread(0.233e-3, 1.828e-3)
+    a2_offset: Spread = Spread(0.511e-3, 1.429e-3)
+    servo_residual: Spread = Spread(4.24e-6, 10.56e-6)
+    input_current: Spread = Spread(0.083e-12, 1.696e-12)
+    rs_mismatch: Spread = Spread(0.0, 5e-6 / 3)
+    target: float = 14e-3
+
+
 def named_corner(name):
     for corner in CORNERS:
         if corner.name == name:
@@ -170,6 +189,29 @@ def offset_table(design):
     return rows + [("sum, linear", None, None, sum(row[3] for row in rows))]
 
 
+def measured_offset_table(design, measured):
+    """(source, spread at its place, gain to the output, mean and sigma at the output) in volts.
+
+    The total is the sum of the means' magnitudes plus three times the root sum of
+    the sigmas, as the output_offset row takes |mean| + 3 sigma of one output.
+    """
+    t0 = 1 + loop_gain_dc(design)
+    stage_gain = design.r4 / design.r2
+    servo_to_out = 2 * stage_gain
+    rows = [
+        ("A2 input offset", measured.a2_offset, 1 + stage_gain / t0),
+        ("A1 input offset", measured.a1_offset, stage_gain * noise_gain_a1(design) / t0),
+        ("servo residual offset", measured.servo_residual, servo_to_out),
+        ("Rs mismatch", measured.rs_mismatch, servo_to_out),
+        ("input current difference", measured.input_current, design.rs * stage_gain),
+    ]
+    rows = [(name, spread, gain, abs(spread.mean) * gain, spread.sigma * gain) for name, spread, gain in rows]
+    mean = sum(row[3] for row in rows)
+    sigma = math.sqrt(sum(row[4] ** 2 for row in rows))
+    linear = sum(row[3] + 3 * row[4] for row in rows)
+    return rows, mean + 3 * sigma, linear
+
+
 def pole_zero_sigma_pct(design):
     return math.sqrt(design.r_sigma_pct ** 2 + design.c_sigma_pct ** 2 + design.bandwidth_sigma_pct ** 2)
 
@@ -190,7 +232,7 @@ def swing_table(design):
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
-def report(design=Design()):
+def report(design=Design(), measured=Measured()):
     lines = ["Supply current at typical", ""]
     lines += [f"  {name:<24}{value:8.0f} uA" for name, value in current_table(design)]
 
@@ -198,6 +240,13 @@ def report(design=Design()):
     for name, value, gain, out in offset_table(design):
         gain_text = f"{gain:10.3g}" if gain is not None else " " * 10
         lines.append(f"  {name:<24}{gain_text}{out * 1e3:9.2f} mV")
+
+    rows, total, linear = measured_offset_table(design, measured)
+    lines += ["", "Output offset from measured spreads, |mean| + 3 sigma", ""]
+    for name, spread, gain, mean, sigma in rows:
+        lines.append(f"  {name:<26}{gain:10.3g}{mean * 1e3:9.2f} mV mean{sigma * 1e3:8.2f} mV sigma")
+    lines += [f"  {'total':<36}{total * 1e3:9.2f} mV against {measured.target * 1e3:.0f} mV",
+              f"  {'each term at its own 3 sigma':<36}{linear * 1e3:9.2f} mV"]
 
     sigma = pole_zero_sigma_pct(design)
     lines += ["", "Pole-zero match", "", f"  sigma{sigma:10.3f} %", f"  3 sigma{3 * sigma:8.3f} %"]

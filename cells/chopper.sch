@@ -394,7 +394,7 @@ N 60 -270 60 -250 {lab=cn}
 N 60 -250 60 -230 {lab=cn}
 N 60 -250 140 -250 {lab=cn}
 
-C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=MNswax
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 200 0 0 {name=MNswax
 L=0.15
 W=0.42
 nf=1
@@ -405,7 +405,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 180 200 0 1 {name=MPswax
@@ -422,7 +422,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MNsway
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 200 0 0 {name=MNsway
 L=0.15
 W=0.42
 nf=1
@@ -433,7 +433,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 380 200 0 1 {name=MPsway
@@ -450,7 +450,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MNswbx
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 0 {name=MNswbx
 L=0.15
 W=0.42
 nf=1
@@ -461,7 +461,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 580 200 0 1 {name=MPswbx
@@ -478,7 +478,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=MNswby
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 200 0 0 {name=MNswby
 L=0.15
 W=0.42
 nf=1
@@ -489,7 +489,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 780 200 0 1 {name=MPswby
@@ -506,7 +506,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {minimum NMOS and PMOS halves, equal gate area} 80 360 0 0 0.2 0.2 {}
+T {minimum low-Vt NMOS halves: 22 mV of threshold sigma against 56 mV for nfet_01v8, and they conduct at 0.7 V at ss_cold.
+The minimum PMOS halves barely conduct at 0.7 V, but they cancel the NMOS junction leakage when hot.} 80 360 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 80 200 0 0 {name=l43 lab=sn}
 C {devices/lab_pin.sym} 120 200 0 1 {name=l44 lab=vss}
 C {devices/lab_pin.sym} 160 200 0 0 {name=l45 lab=vdd}

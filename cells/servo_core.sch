@@ -62,17 +62,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {5 uA cascode bias} -960 -990 0 0 0.2 0.2 {}
-T {long diode, sets sink Vds} -960 -700 0 0 0.2 0.2 {}
+T {5 uA into the PMOS cascode reference} -960 -990 0 0 0.2 0.2 {}
+T {long diode, mirrored into MNcasref} -960 -700 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -880 -930 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} -880 -900 0 1 {name=l6 lab=vdd}
 C {devices/lab_pin.sym} -920 -900 0 0 {name=l7 lab=ib}
-C {devices/lab_pin.sym} -880 -830 0 1 {name=l8 lab=vbnc}
-C {devices/lab_pin.sym} -920 -760 0 0 {name=l9 lab=vbnc}
+C {devices/lab_pin.sym} -880 -830 0 1 {name=l8 lab=vbnm}
+C {devices/lab_pin.sym} -920 -760 0 0 {name=l9 lab=vbnm}
 C {devices/lab_pin.sym} -880 -760 0 1 {name=l10 lab=vss}
 C {devices/lab_pin.sym} -880 -730 0 1 {name=l11 lab=vss}
-N -880 -870 -880 -830 {lab=vbnc}
-N -880 -830 -880 -790 {lab=vbnc}
+N -880 -870 -880 -830 {lab=vbnm}
+N -880 -830 -880 -790 {lab=vbnm}
 
 C {sky130_fd_pr/pfet_01v8.sym} -700 -900 0 0 {name=MPcasref
 L=2
@@ -108,7 +108,7 @@ C {devices/lab_pin.sym} -680 -930 0 1 {name=l12 lab=vdd}
 C {devices/lab_pin.sym} -680 -900 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} -720 -900 0 0 {name=l14 lab=vbpc}
 C {devices/lab_pin.sym} -680 -830 0 1 {name=l15 lab=vbpc}
-C {devices/lab_pin.sym} -720 -760 0 0 {name=l16 lab=vbnc}
+C {devices/lab_pin.sym} -720 -760 0 0 {name=l16 lab=vbnm}
 C {devices/lab_pin.sym} -680 -760 0 1 {name=l17 lab=vss}
 C {devices/lab_pin.sym} -680 -730 0 1 {name=l18 lab=vss}
 N -680 -870 -680 -830 {lab=vbpc}
@@ -280,8 +280,8 @@ N 360 -780 360 -710 {lab=pcn}
 
 C {sky130_fd_pr/nfet_01v8.sym} 160 -540 0 0 {name=MNcasp
 L=2
-W=32
-nf=2
+W=64
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -294,8 +294,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 340 -540 0 0 {name=MNcasn
 L=2
-W=32
-nf=2
+W=64
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -306,7 +306,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {NMOS cascodes, wide for gm/gds} 200 -470 0 0 0.2 0.2 {}
+T {NMOS cascodes at low density, so they keep Vds above Vdsat hot} 200 -470 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 140 -540 0 0 {name=l41 lab=vbnc}
 C {devices/lab_pin.sym} 180 -540 0 1 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 320 -540 0 0 {name=l43 lab=vbnc}
@@ -598,8 +598,8 @@ C {devices/lab_pin.sym} 1460 -100 0 1 {name=l74 lab=vref}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1300 20 0 0 {name=MNcmcas
 L=2
-W=24
-nf=1
+W=48
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -626,8 +626,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1440 20 0 1 {name=MNdumpcas
 L=2
-W=24
-nf=1
+W=48
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -677,7 +677,7 @@ N 1500 -40 1500 120 {lab=cmdump}
 N 1500 120 1460 120 {lab=cmdump}
 N 1420 50 1420 90 {lab=cmy}
 
-T {servo_off switches} 1600 -660 0 0 0.35 0.35 {}
+T {servo_off inverter} 1600 -660 0 0 0.35 0.35 {}
 C {devices/ipin.sym} 1600 -450 0 0 {name=p8 lab=servo_off}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -500 0 0 {name=MPoff
 L=0.15
@@ -707,7 +707,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {minimum logic} 1640 -340 0 0 0.2 0.2 {}
+T {minimum logic, drives the park switches} 1640 -340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1720 -530 0 1 {name=l84 lab=vdd}
 C {devices/lab_pin.sym} 1720 -500 0 1 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} 1720 -400 0 1 {name=l86 lab=vss}
@@ -722,109 +722,23 @@ N 1720 -470 1720 -450 {lab=servo_on}
 N 1720 -450 1720 -430 {lab=servo_on}
 N 1720 -450 1780 -450 {lab=servo_on}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -500 0 0 {name=MNfbp
-L=0.15
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 1980 -500 0 1 {name=MPfbp
-L=0.15
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -300 0 0 {name=MNfbn
-L=0.15
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 1980 -300 0 1 {name=MPfbn
-L=0.15
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-T {small against 310 kohm, PMOS 2x} 1860 -200 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1880 -500 0 0 {name=l89 lab=servo_on}
-C {devices/lab_pin.sym} 1920 -500 0 1 {name=l90 lab=vss}
-C {devices/lab_pin.sym} 1960 -500 0 0 {name=l91 lab=vdd}
-C {devices/lab_pin.sym} 2000 -500 0 1 {name=l92 lab=servo_off}
-C {devices/lab_pin.sym} 1880 -300 0 0 {name=l93 lab=servo_on}
-C {devices/lab_pin.sym} 1920 -300 0 1 {name=l94 lab=vss}
-C {devices/lab_pin.sym} 1960 -300 0 0 {name=l95 lab=vdd}
-C {devices/lab_pin.sym} 2000 -300 0 1 {name=l96 lab=servo_off}
-C {devices/lab_pin.sym} 1940 -580 0 0 {name=l97 lab=intp}
-C {devices/opin.sym} 1940 -420 1 0 {name=p5 lab=fbp}
-C {devices/lab_pin.sym} 1940 -380 0 0 {name=l98 lab=intn}
-C {devices/opin.sym} 1940 -220 1 0 {name=p6 lab=fbn}
-N 1920 -530 1920 -550 {lab=intp}
-N 1920 -550 1940 -550 {lab=intp}
-N 1940 -550 1960 -550 {lab=intp}
-N 1960 -550 1960 -530 {lab=intp}
-N 1940 -550 1940 -580 {lab=intp}
-N 1920 -470 1920 -450 {lab=fbp}
-N 1920 -450 1940 -450 {lab=fbp}
-N 1940 -450 1960 -450 {lab=fbp}
-N 1960 -450 1960 -470 {lab=fbp}
-N 1940 -450 1940 -420 {lab=fbp}
-N 1920 -330 1920 -350 {lab=intn}
-N 1920 -350 1940 -350 {lab=intn}
-N 1940 -350 1960 -350 {lab=intn}
-N 1960 -350 1960 -330 {lab=intn}
-N 1940 -350 1940 -380 {lab=intn}
-N 1920 -270 1920 -250 {lab=fbn}
-N 1920 -250 1940 -250 {lab=fbn}
-N 1940 -250 1960 -250 {lab=fbn}
-N 1960 -250 1960 -270 {lab=fbn}
-N 1940 -250 1940 -220 {lab=fbn}
 
-T {Integrating capacitors, 48 units of 1.53 pF per side} -1200 -100 0 0 0.35 0.35 {}
+T {Integrating capacitors, 48 units of 1.53 pF per side} -1240 340 0 0 0.35 0.35 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1120 0 0 0 {name=Cintp[47:0] model=cap_mim_m3_1 W=27.5 L=27.5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1080 100 0 0 {name=Cintn[47:0] model=cap_mim_m3_1 W=27.5 L=27.5 MF=1 spiceprefix=X}
 T {top plate on the input} -1060 -10 0 0 0.2 0.2 {}
 T {matches Cintp} -1020 90 0 0 0.2 0.2 {}
 C {devices/opin.sym} 760 250 0 0 {name=p3 lab=intp}
 C {devices/opin.sym} 1160 300 0 0 {name=p4 lab=intn}
-N -1120 -520 -1120 -30 {lab=ina}
-N -1080 -480 -1080 70 {lab=inb}
+N -1120 -520 -1120 -250 {lab=ina}
+N -1120 -250 -1120 -30 {lab=ina}
+N -1080 -480 -1080 -250 {lab=inb}
+N -1080 -250 -1080 70 {lab=inb}
 N -1120 30 -1120 250 {lab=intp}
 N -1120 250 760 250 {lab=intp}
 N -1080 130 -1080 300 {lab=intn}
-N -1080 300 1160 300 {lab=intn}
+N -1080 300 -860 300 {lab=intn}
+N -860 300 1160 300 {lab=intn}
 
 C {devices/lab_wire.sym} -740 -520 0 0 {name=w1 sig_type=std_logic lab=gp}
 C {devices/lab_wire.sym} -760 -560 0 0 {name=w2 sig_type=std_logic lab=gn}
@@ -846,3 +760,403 @@ C {devices/lab_wire.sym} 960 -250 0 0 {name=w17 sig_type=std_logic lab=cm}
 C {devices/lab_wire.sym} 1320 50 0 0 {name=w18 sig_type=std_logic lab=cmx}
 C {devices/lab_wire.sym} 1420 50 0 0 {name=w19 sig_type=std_logic lab=cmy}
 C {devices/lab_wire.sym} 1420 -40 0 0 {name=w20 sig_type=std_logic lab=cmdump}
+
+
+T {NMOS cascode bias} -1720 -1000 0 0 0.35 0.35 {}
+T {vbnc sits one cascode Vgs above a fixed share of an output-device Vgs,
+so the cascodes follow the second stage's input over temperature} -1720 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1700 -900 0 0 {name=MPdiv
+L=2
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -1700 -560 0 0 {name=MNoutrep
+L=1
+W=9
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/res_high_po.sym} -1580 -770 0 0 {name=Rdivt
+W=0.35
+L=80
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1580 -650 0 0 {name=Rdivb
+W=0.35
+L=72
+model=res_high_po
+spiceprefix=X
+mult=1}
+T {10 uA} -1760 -960 0 0 0.2 0.2 {}
+T {output-device replica at its current density} -1780 -500 0 0 0.2 0.2 {}
+T {divider, about half of vbnd} -1560 -690 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -1680 -930 0 1 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} -1680 -900 0 1 {name=l102 lab=vdd}
+C {devices/lab_pin.sym} -1720 -900 0 0 {name=l103 lab=ib}
+C {devices/lab_pin.sym} -1720 -560 0 0 {name=l104 lab=vbnd}
+C {devices/lab_pin.sym} -1680 -560 0 1 {name=l105 lab=vss}
+C {devices/lab_pin.sym} -1680 -530 0 1 {name=l106 lab=vss}
+C {devices/lab_pin.sym} -1600 -770 0 0 {name=l107 lab=vss}
+C {devices/lab_pin.sym} -1600 -650 0 0 {name=l108 lab=vss}
+C {devices/lab_pin.sym} -1580 -620 0 1 {name=l109 lab=vss}
+C {devices/lab_wire.sym} -1680 -800 0 0 {name=w101 sig_type=std_logic lab=vbnd}
+C {devices/lab_wire.sym} -1580 -710 0 0 {name=w102 sig_type=std_logic lab=vbnx}
+N -1680 -870 -1680 -800 {lab=vbnd}
+N -1680 -800 -1680 -590 {lab=vbnd}
+N -1680 -800 -1580 -800 {lab=vbnd}
+N -1580 -740 -1580 -710 {lab=vbnx}
+N -1580 -710 -1580 -680 {lab=vbnx}
+
+C {sky130_fd_pr/pfet_01v8.sym} -1500 -900 0 0 {name=MPcasrep
+L=2
+W=2.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -1500 -800 0 0 {name=MNcasrep
+L=2
+W=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -1400 -700 0 0 {name=MNcasdec
+L=10
+W=20
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {2.5 uA} -1460 -960 0 0 0.2 0.2 {}
+T {cascode replica at the cascodes' density} -1470 -760 0 0 0.2 0.2 {}
+T {gate capacitance, holds vbnc} -1440 -640 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -1480 -930 0 1 {name=l110 lab=vdd}
+C {devices/lab_pin.sym} -1480 -900 0 1 {name=l111 lab=vdd}
+C {devices/lab_pin.sym} -1520 -900 0 0 {name=l112 lab=ib}
+C {devices/lab_pin.sym} -1480 -800 0 1 {name=l113 lab=vss}
+C {devices/lab_pin.sym} -1480 -850 0 1 {name=l114 lab=vbnc}
+C {devices/lab_pin.sym} -1380 -730 0 1 {name=l115 lab=vss}
+C {devices/lab_pin.sym} -1420 -700 0 0 {name=l116 lab=vbnc}
+C {devices/lab_pin.sym} -1380 -700 0 1 {name=l117 lab=vss}
+C {devices/lab_pin.sym} -1380 -670 0 1 {name=l118 lab=vss}
+N -1480 -870 -1480 -850 {lab=vbnc}
+N -1480 -850 -1480 -830 {lab=vbnc}
+N -1480 -850 -1540 -850 {lab=vbnc}
+N -1540 -850 -1540 -800 {lab=vbnc}
+N -1540 -800 -1520 -800 {lab=vbnc}
+N -1480 -770 -1480 -710 {lab=vbnx}
+N -1480 -710 -1580 -710 {lab=vbnx}
+
+T {Park switches} -1600 -330 0 0 0.35 0.35 {}
+T {servo_off = 1 shorts each Cint through a T-switch, so the amplifier sits in unity feedback at vref.
+While the servo runs the clamp holds the T's middle at vref, so the long inner switch sees almost
+no voltage and leaks almost nothing into ina or inb, whose current reaches the output through Rs.} -1600 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1400 -150 0 0 {name=MNparkip
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} -1320 -150 0 1 {name=MPparkip
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -1400 150 0 0 {name=MNparkop
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} -1320 150 0 1 {name=MPparkop
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -1560 0 0 0 {name=MNclampp
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} -1480 0 0 1 {name=MPclampp
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {inner, long for low leakage} -1300 -190 0 0 0.2 0.2 {}
+T {outer} -1300 110 0 0 0.2 0.2 {}
+T {clamp} -1640 60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -1420 -150 0 0 {name=l120 lab=servo_off}
+C {devices/lab_pin.sym} -1380 -150 0 1 {name=l121 lab=vss}
+C {devices/lab_pin.sym} -1340 -150 0 0 {name=l122 lab=vdd}
+C {devices/lab_pin.sym} -1300 -150 0 1 {name=l123 lab=servo_on}
+C {devices/lab_pin.sym} -1420 150 0 0 {name=l124 lab=servo_off}
+C {devices/lab_pin.sym} -1380 150 0 1 {name=l125 lab=vss}
+C {devices/lab_pin.sym} -1340 150 0 0 {name=l126 lab=vdd}
+C {devices/lab_pin.sym} -1300 150 0 1 {name=l127 lab=servo_on}
+C {devices/lab_pin.sym} -1580 0 0 0 {name=l128 lab=servo_on}
+C {devices/lab_pin.sym} -1540 0 0 1 {name=l129 lab=vss}
+C {devices/lab_pin.sym} -1500 0 0 0 {name=l130 lab=vdd}
+C {devices/lab_pin.sym} -1460 0 0 1 {name=l131 lab=servo_off}
+C {devices/lab_pin.sym} -1520 70 0 0 {name=l132 lab=vref}
+C {devices/lab_wire.sym} -1360 0 0 0 {name=w103 sig_type=std_logic lab=parkp}
+N -1380 -180 -1380 -200 {lab=ina}
+N -1380 -200 -1360 -200 {lab=ina}
+N -1360 -200 -1340 -200 {lab=ina}
+N -1340 -200 -1340 -180 {lab=ina}
+N -1360 -200 -1360 -250 {lab=ina}
+N -1360 -250 -1120 -250 {lab=ina}
+N -1380 -120 -1380 -100 {lab=parkp}
+N -1380 -100 -1360 -100 {lab=parkp}
+N -1360 -100 -1340 -100 {lab=parkp}
+N -1340 -100 -1340 -120 {lab=parkp}
+N -1360 -100 -1360 0 {lab=parkp}
+N -1360 0 -1360 100 {lab=parkp}
+N -1380 120 -1380 100 {lab=parkp}
+N -1380 100 -1360 100 {lab=parkp}
+N -1360 100 -1340 100 {lab=parkp}
+N -1340 100 -1340 120 {lab=parkp}
+N -1380 180 -1380 200 {lab=intp}
+N -1380 200 -1360 200 {lab=intp}
+N -1360 200 -1340 200 {lab=intp}
+N -1340 200 -1340 180 {lab=intp}
+N -1360 200 -1360 250 {lab=intp}
+N -1360 250 -1120 250 {lab=intp}
+N -1360 0 -1440 0 {lab=parkp}
+N -1440 0 -1440 -70 {lab=parkp}
+N -1440 -70 -1520 -70 {lab=parkp}
+N -1540 -30 -1540 -50 {lab=parkp}
+N -1540 -50 -1520 -50 {lab=parkp}
+N -1520 -50 -1500 -50 {lab=parkp}
+N -1500 -50 -1500 -30 {lab=parkp}
+N -1520 -50 -1520 -70 {lab=parkp}
+N -1540 30 -1540 50 {lab=vref}
+N -1540 50 -1520 50 {lab=vref}
+N -1520 50 -1500 50 {lab=vref}
+N -1500 50 -1500 30 {lab=vref}
+N -1520 50 -1520 70 {lab=vref}
+C {sky130_fd_pr/nfet_01v8.sym} -900 -150 0 0 {name=MNparkin
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} -820 -150 0 1 {name=MPparkin
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -900 150 0 0 {name=MNparkon
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} -820 150 0 1 {name=MPparkon
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -760 0 0 0 {name=MNclampn
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} -680 0 0 1 {name=MPclampn
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {matches the p side} -800 -190 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -920 -150 0 0 {name=l140 lab=servo_off}
+C {devices/lab_pin.sym} -880 -150 0 1 {name=l141 lab=vss}
+C {devices/lab_pin.sym} -840 -150 0 0 {name=l142 lab=vdd}
+C {devices/lab_pin.sym} -800 -150 0 1 {name=l143 lab=servo_on}
+C {devices/lab_pin.sym} -920 150 0 0 {name=l144 lab=servo_off}
+C {devices/lab_pin.sym} -880 150 0 1 {name=l145 lab=vss}
+C {devices/lab_pin.sym} -840 150 0 0 {name=l146 lab=vdd}
+C {devices/lab_pin.sym} -800 150 0 1 {name=l147 lab=servo_on}
+C {devices/lab_pin.sym} -780 0 0 0 {name=l148 lab=servo_on}
+C {devices/lab_pin.sym} -740 0 0 1 {name=l149 lab=vss}
+C {devices/lab_pin.sym} -700 0 0 0 {name=l150 lab=vdd}
+C {devices/lab_pin.sym} -660 0 0 1 {name=l151 lab=servo_off}
+C {devices/lab_pin.sym} -720 70 0 0 {name=l152 lab=vref}
+C {devices/lab_wire.sym} -860 0 0 0 {name=w104 sig_type=std_logic lab=parkn}
+N -880 -180 -880 -200 {lab=inb}
+N -880 -200 -860 -200 {lab=inb}
+N -860 -200 -840 -200 {lab=inb}
+N -840 -200 -840 -180 {lab=inb}
+N -860 -200 -860 -250 {lab=inb}
+N -860 -250 -1080 -250 {lab=inb}
+N -880 -120 -880 -100 {lab=parkn}
+N -880 -100 -860 -100 {lab=parkn}
+N -860 -100 -840 -100 {lab=parkn}
+N -840 -100 -840 -120 {lab=parkn}
+N -860 -100 -860 0 {lab=parkn}
+N -860 0 -860 100 {lab=parkn}
+N -880 120 -880 100 {lab=parkn}
+N -880 100 -860 100 {lab=parkn}
+N -860 100 -840 100 {lab=parkn}
+N -840 100 -840 120 {lab=parkn}
+N -880 180 -880 200 {lab=intn}
+N -880 200 -860 200 {lab=intn}
+N -860 200 -840 200 {lab=intn}
+N -840 200 -840 180 {lab=intn}
+N -860 200 -860 300 {lab=intn}
+N -860 0 -800 0 {lab=parkn}
+N -800 0 -800 -70 {lab=parkn}
+N -800 -70 -720 -70 {lab=parkn}
+N -740 -30 -740 -50 {lab=parkn}
+N -740 -50 -720 -50 {lab=parkn}
+N -720 -50 -700 -50 {lab=parkn}
+N -700 -50 -700 -30 {lab=parkn}
+N -720 -50 -720 -70 {lab=parkn}
+N -740 30 -740 50 {lab=vref}
+N -740 50 -720 50 {lab=vref}
+N -720 50 -700 50 {lab=vref}
+N -700 50 -700 30 {lab=vref}
+N -720 50 -720 70 {lab=vref}

@@ -85,10 +85,70 @@ The table below lists every finding with its severity, its fix and its cover.
    * - S1
      - During a supply ramp a PMOS-input stage can pull its outputs to vdd, carry its summing nodes up through R1 and C1 and cut off its own input pair. A CMFB that acts only through the first-stage loads then cannot recover, and every bench that starts from an operating point still passes.
      - high
-     - See section 2.
+     - See section 3.
      - startup bench: ramps the whole channel and fails unless every common mode reaches vref.
 
-2. Start-up of the stages
+2. Review of the first built channel
+===================================
+
+The channel as first built, with every leaf on transistors, was read as netlists and operating points and run on cases beyond its own benches: supply rejection with the servo holding the test offset, the mode servo_off = 1, two more corners, and a device-by-device headroom print. Each finding below was a failing case in simulation. The cover column names the bench or row that now holds the fix, and the figures after each fix are given in the README's results, from the sign-off run named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The servo_off transmission gates sat in series with Rfb. At ss_cold with the 10 mV test offset, 131 mV dropped across the n-side gate, so the injection followed the supply: 1.86 V/V from vdd to the differential output at 1 kHz.
+     - high
+     - The gates are gone and intp, intn drive Rfb directly, so servo_core has no fbp, fbn ports. servo_off now parks the integrator (L2).
+     - supply_rejection bench at every corner with the test offset applied, input-referred, row supply_rejection (at least 80 dB at 1, 10 and 100 kHz).
+   * - L2
+     - With servo_off = 1 and the test offset the integrator wound up to the rails, and on release the channel stayed clipped for several servo time constants (about 135 ms to settle within 10 mV at tt).
+     - high
+     - T-switches short each Cint while servo_off = 1, so the amplifier sits in unity feedback and both outputs stay at vref. The inner switch of each T is long and held at vref while the servo runs, because its leakage into ina or inb reaches the output through Rs.
+     - offset bench: parked_mv, both servo outputs' distance from vref with servo_off = 1 and the test offset, fails above 20 mV; `make release` records the settling after release.
+   * - L3
+     - The input chopper pumped a DC current with a sigma of 4.3 pA over 30 samples into each servo input, about 18 mV at the output at 3 sigma.
+     - high
+     - INPUT_CHOPPER_FIX
+     - servo_offset bench over 30 samples, row servo_input_current; error budget with the measured spreads.
+   * - L4
+     - The NMOS cascodes of the servo amplifier had 17 to 23 mV above vdsat at ff_hot, because their gate bias came from a diode deep in strong inversion, and the suppression fell from 82 dB at tt to 61 dB at ff_hot.
+     - medium
+     - CASCODE_FIX
+     - offset bench at every corner, row suppression_corners (at least 70 dB).
+   * - L5
+     - A2's open-loop gain was too low for its noise gain of 70. Its closed-loop gain at 200 Hz was 3.8 to 6.4 % below R4/R2, and the midband channel gain was 263 V/V against 276.
+     - medium
+     - A2's first stage is a folded cascode, which raises the stage gain to within 0.25 % of R4/R2. The CMFB pairs of A1 and A2 got wider loads and diodes, which gives them about 0.2 V of headroom at ff_hot.
+     - stage_gain bench, row output_stage_gain (within 1 % at every corner).
+   * - L6
+     - With no mismatch, fz2 against fp1 was +2.64 % at ss_cold and -1.77 % at ff_hot, because the coil's resistance and A1's bandwidth both moved.
+     - medium
+     - The specification holds the coil at 25 C, so the poles bench sets the coil resistor's own temperature to 25 C at every corner and checks its value.
+     - poles bench at every corner, row pole_zero_corners (within 1.2 %).
+   * - L7
+     - The stability bench ran at 0 mV and opened the servo loop across the servo_off gates, so it never saw the operating point that the servo holds.
+     - low
+     - Every loop gain is also taken at the 10 mV operating point, and each margin is the worse of the two. The servo loop is broken at a one-square metal link between intp and Rfb.
+     - stability bench, every phase-margin row.
+   * - L8
+     - On a fresh machine the README's commands failed, because only the CI script made the Python environment.
+     - medium
+     - The Makefile makes build/venv from requirements.txt and runs every Python step in it, the benches' post scripts too. The CI script calls the README's two commands.
+     - CI on a clean clone with an empty HOME.
+   * - L9
+     - The leaf schematics were written by Python generators, every pin a label and no wire drawn.
+     - medium
+     - The generators are gone and the sheets are the sources. servo_core and its two quads are redrawn with the signal path in wires and Cint as instance arrays. The other three leaves are still drawn with labels.
+     - `make equivalence BASE=4a8eb07` before the repairs: netgen found the redrawn servo_core, chopper and chopper_mbb equal to the generated netlists (48, 26 and 26 devices, no property errors).
+
+3. Start-up of the stages
 =========================
 
 The input stage's first-stage outputs carry a 1 uA bleed from a long low-Vt device. While the output common mode is high the CMFB turns the loads off, and the bleed then turns the output drivers on, so the outputs come down with the input pair cut off. The output stage's first stage is folded, and its 5 uA top sources feed the driver gates whatever the input pair does, so they do the same duty when the CMFB turns the sinks off. The startup bench ramps the whole channel from 0 V over 10 us and over 1 ms, with every node starting at 0 V, and fails unless the common modes of the summing nodes, V1, Vx, the outputs and the servo outputs all sit within 30 mV of vref 200 us after the ramp.

@@ -97,3 +97,68 @@ Raising the NMOS cascode bias of the servo amplifier dropped its gain at ff to 8
 ===================================
 
 With the default gmin of 1 pS across every junction, the servo_offset bench read 1.6 pA of current into each input with no mismatch, which was gmin across the switch junctions. The bench sets gmin to 1e-15 with tight charge tolerances.
+
+19. Output stage gain against its noise gain
+============================================
+
+A2's first stage was a simple PMOS pair into NMOS loads. Its gm/gds was 49 at ff_hot, and the 33 kohm load that each output sees held the second stage to a gain of about 21, so A2's open-loop gain was about 770 against a noise gain of 70, and its closed-loop gain at 200 Hz was 8.5 % below R4/R2. The first stage is now a folded cascode, and the error is -0.23 % at ff_hot (stage_gain bench, schematic).
+
+20. Output stage sinks outside the CMFB
+=======================================
+
+The first folded stage had fixed sinks with a 5 uA CMFB share. An L = 4 um mirror of the L = 1 um ib diode gave 7.7 uA instead of 10, and the CMFB ran out of range, with the output common mode 49 mV low at tt and 75 mV low at ff_hot. The whole sink is now under CMFB.
+
+21. Common-mode margin of the larger CMFB diode
+===============================================
+
+With the whole sink at three times a 5 uA diode, 280 um2 of gate hung on the diode node and the common-mode loop crossed above the differential one: pm_output_cm fell to 52.4 degrees at tt and 47.9 at ff_hot. Widening A1's loads four times at L = 4 um gave pm_input_cm 55.0 and 51.9 degrees. A 20 uA CMFB with a larger diode ratio and A2's zero resistor at 5 kohm together restored both, where either alone gave only 57 to 61 degrees at ff_hot.
+
+22. CMFB diode voltage against finger width
+===========================================
+
+Wider fingers at the same W/L left the CMFB mirror node at 0.85 V against 0.86 V at ff_hot, because the diode voltage is set by its overdrive and not by the narrow-width threshold. The diode's W/L had to grow.
+
+23. Output common mode from the sink ratio
+==========================================
+
+With a sink-to-diode ratio of 1.5 the output common mode was -6.6 mV at tt and -11.6 mV at ss_cold, because the sinks at 0.23 to 0.31 V of Vds carry less than their ratio against a diode at 0.67 V. The ratio is 1.55 (W = 31 um), which gives -0.2, -6.9 and +6.4 mV at the three corners.
+
+24. Coil held at 25 C by an expression
+======================================
+
+In ngspice 45 an instance temperature given as an expression on the coil resistor read as a resistance of 25 ohm. The poles bench now sets the instance temperature with alter, and its post step fails unless the coil reads 20 kohm within 0.01 %.
+
+25. Input current read through the solver's tolerance
+=====================================================
+
+At the default reltol the servo_offset bench put up to 1 pA of error on the mean input currents (one seed read -0.36 pA against 0.07 pA converged). The bench now runs at reltol = 1e-4, which agrees within 0.05 pA with reltol = 1e-5 at 20 ns steps.
+
+26. Input chopper current from the switch thresholds
+====================================================
+
+Each minimum nfet_01v8 switch of the input chopper moved 0.029 pA of DC current per mV of threshold shift, and the kit gives that device 56 mV of threshold sigma, which accounts for the 3 to 4 pA of current sigma. The NMOS halves are now low-Vt devices of the same size, with 22 mV of sigma, which also conduct at 0.7 V at ss_cold (17 kohm against 200 kohm). The PMOS halves barely conduct at 0.7 V but were kept, because they cancel the NMOS junction leakage into the inputs at 125 C (29 pA into each input without them, -0.7 pA with them).
+
+27. Slower switch edges
+=======================
+
+Slowing the input chopper's edges to 10 to 100 ns made the current worse, because the gate nodes couple through the input pair's common tail and the sensitivity flipped sign (-0.033 to -0.041 pA per mV). The zero crossing near 0.1 ns did not repeat between the bare chopper and the whole amplifier, so the edges were kept.
+
+28. Cascode bias from the constant-gm current
+=============================================
+
+The first tracking bias set the folding nodes with the constant-gm current through a resistor. This put them at 0.18 V at ss_cold and 0.35 V at ff_hot, the residual sigma rose to 18.7 uV because the cascodes' own mismatch (28 uV per mV) reached the output, and pm_servo_cm fell to 53.8 degrees at ss_cold. The bias now divides a second-stage replica's Vgs, which holds the folding nodes at 0.36 to 0.37 V at every corner, the cascodes are doubled, and vbnc is decoupled by a 1.7 pF gate capacitor.
+
+29. Probe sources left driven in the stability bench
+====================================================
+
+After the 0 mV pass the servo probes were left at an AC amplitude of 1 and 180 degrees, so the input-stage common-mode loop read 146 degrees at DC in the 10 mV pass. Each pass now resets every probe.
+
+30. Supply rejection read before the operating point
+====================================================
+
+The first supply rejection bench read v(vdd) before its first operating point and failed. The read moved after it.
+
+31. Second stage at L = 2 um for cascode room
+=============================================
+
+A 10/2 um second stage in the servo amplifier raised the cascode room by 64 to 90 mV but cost second-stage gain (0.271 mV of output shift for the test offset against 0.214 mV at tt), so it was reverted. Cascodes at L = 3 um lifted the suppression at tt to 84.2 dB but at ff_hot only to 77.9 dB, a gap of 6.3 dB, so they were not taken either.
