@@ -73,17 +73,28 @@ class Spread:
     sigma: float
 
 
-# Measured at tt over 30 fixed-seed samples, schematic netlists: A1 and A2 from
-# the stage_offset bench, the servo terms from the servo_offset bench. The input
-# current is the difference of the currents into ina and inb.
+# Measured at tt over 30 fixed-seed samples on schematic netlists, by
+# `signoff sim ... --samples 30` of the stage_offset bench (A1, A2) and the
+# servo_offset bench (servo terms) on 2026-12-20. The input current is the
+# difference of the currents into ina and inb, which move oppositely.
 @dataclass(frozen=True)
 class Measured:
     a1_offset: Spread = Spread(0.233e-3, 1.828e-3)
     a2_offset: Spread = Spread(0.511e-3, 1.429e-3)
-    servo_residual: Spread = Spread(4.24e-6, 10.56e-6)
-    input_current: Spread = Spread(0.083e-12, 1.696e-12)
+    servo_residual: Spread = Spread(3.32e-6, 8.70e-6)
+    input_current: Spread = Spread(0.122e-12, 1.993e-12)
     rs_mismatch: Spread = Spread(0.0, 5e-6 / 3)
     target: float = 14e-3
+    current_limit: float = 3.5e-12
+
+
+def at_current_limit(measured):
+    """The measured spreads with the input current at its row's limit.
+
+    The row holds |mean| + 3 sigma of each input's current. The two currents move
+    in opposite directions, so their difference has twice the sigma of either.
+    """
+    return replace(measured, input_current=Spread(0.0, 2 * measured.current_limit / 3))
 
 
 def named_corner(name):
@@ -245,7 +256,9 @@ def report(design=Design(), measured=Measured()):
     lines += ["", "Output offset from measured spreads, |mean| + 3 sigma", ""]
     for name, spread, gain, mean, sigma in rows:
         lines.append(f"  {name:<26}{gain:10.3g}{mean * 1e3:9.2f} mV mean{sigma * 1e3:8.2f} mV sigma")
+    _, allotted, _ = measured_offset_table(design, at_current_limit(measured))
     lines += [f"  {'total':<36}{total * 1e3:9.2f} mV against {measured.target * 1e3:.0f} mV",
+              f"  {'input current at its limit':<36}{allotted * 1e3:9.2f} mV",
               f"  {'each term at its own 3 sigma':<36}{linear * 1e3:9.2f} mV"]
 
     sigma = pole_zero_sigma_pct(design)

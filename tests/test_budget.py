@@ -46,3 +46,40 @@ def test_current_total_and_pole_zero_sigma():
     assert 3 * budget.pole_zero_sigma_pct(budget.Design()) == pytest.approx(1.0, abs=0.01)
     assert budget.fp1(budget.Design()) == pytest.approx(140.1e3, rel=1e-3)
     assert budget.fx(budget.Design()) == pytest.approx(2.0e3, rel=0.01)
+
+
+def test_measured_offsets_add_means_and_root_sum_of_sigmas():
+    design = budget.Design()
+    zero = budget.Spread(0.0, 0.0)
+    one = budget.Measured(a1_offset=zero, a2_offset=zero, servo_residual=budget.Spread(10e-6, 20e-6),
+                          input_current=zero, rs_mismatch=zero)
+    rows, total, linear = budget.measured_offset_table(design, one)
+    # 138 x (10 uV + 3 x 20 uV)
+    assert total == pytest.approx(138 * 70e-6, rel=1e-3)
+    assert linear == pytest.approx(total)
+    two = budget.Measured(a1_offset=zero, a2_offset=zero, servo_residual=budget.Spread(0.0, 20e-6),
+                          input_current=budget.Spread(0.0, 20e-6 * 138 / (design.rs * 69)), rs_mismatch=zero)
+    _, total, linear = budget.measured_offset_table(design, two)
+    # two equal sigmas add as root two, not two
+    assert total == pytest.approx(3 * 138 * 20e-6 * 2 ** 0.5, rel=1e-3)
+    assert linear == pytest.approx(3 * 138 * 20e-6 * 2, rel=1e-3)
+
+
+def test_negative_means_do_not_cancel():
+    design = budget.Design()
+    zero = budget.Spread(0.0, 0.0)
+    plus = budget.Measured(a1_offset=zero, a2_offset=budget.Spread(1e-3, 0.0), servo_residual=budget.Spread(-10e-6, 0.0),
+                           input_current=zero, rs_mismatch=zero)
+    minus = budget.Measured(a1_offset=zero, a2_offset=budget.Spread(-1e-3, 0.0), servo_residual=budget.Spread(10e-6, 0.0),
+                            input_current=zero, rs_mismatch=zero)
+    assert budget.measured_offset_table(design, plus)[1] == pytest.approx(budget.measured_offset_table(design, minus)[1])
+    assert budget.measured_offset_table(design, plus)[1] == pytest.approx(1e-3 * (1 + 69 / 646.4) + 10e-6 * 138, rel=2e-3)
+
+
+def test_measured_budget_meets_its_target_with_the_current_at_its_limit():
+    design, measured = budget.Design(), budget.Measured()
+    _, total, _ = budget.measured_offset_table(design, measured)
+    _, allotted, _ = budget.measured_offset_table(design, budget.at_current_limit(measured))
+    assert total <= measured.target
+    assert allotted <= measured.target
+    assert budget.at_current_limit(measured).input_current.sigma == pytest.approx(2 * 3.5e-12 / 3)
