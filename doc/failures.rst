@@ -136,7 +136,7 @@ At the default reltol the servo_offset bench put up to 1 pA of error on the mean
 26. Input chopper current from the switch thresholds
 ====================================================
 
-Each minimum nfet_01v8 switch of the input chopper moved 0.029 pA of DC current per mV of threshold shift, and the kit gives that device 56 mV of threshold sigma, which accounts for the 3 to 4 pA of current sigma. The NMOS halves are now low-Vt devices of the same size, with 22 mV of sigma, which also conduct at 0.7 V at ss_cold (17 kohm against 200 kohm). The PMOS halves barely conduct at 0.7 V but were kept, because they cancel the NMOS junction leakage into the inputs at 125 C (29 pA into each input without them, -0.7 pA with them).
+Each minimum nfet_01v8 switch of the input chopper moved 0.029 pA of DC current per mV of threshold shift, and the kit gives that device 56 mV of threshold sigma, which accounts for the 3 to 4 pA of current sigma. The NMOS halves are now low-Vt devices of the same size, with 22 mV of sigma, which also conduct at 0.7 V at ss_cold (17 kohm against 200 kohm). The PMOS halves barely conduct at 0.7 V but were kept, because they cancel the NMOS junction leakage into the inputs at 125 C (29 pA into each input without them in a design run, -0.17 pA with them in the servo_offset bench at ff_hot with no mismatch, `signoff sim` of 2026-12-20).
 
 27. Slower switch edges
 =======================

@@ -22,7 +22,7 @@ The single-ended equivalent is drawn below. Every path is fully differential, th
 
 ## 2. Blocks
 
-The leaf cells are xschem schematics drawn by the scripts in `cells/draft/`, and the levels above them are SPICE. The table below lists every block.
+The leaf cells are xschem schematics, which are the sources and are edited directly. servo_core and its two quads are drawn with the signal path in wires and Cint as instance arrays, and the other three leaves with a label on every pin. The levels above them are SPICE, and servo_core is also drawn in Magic by `layout/servo_core.tcl`. The table below lists every block.
 
 | Block | Source | Content |
 |---|---|---|
@@ -30,7 +30,7 @@ The leaf cells are xschem schematics drawn by the scripts in `cells/draft/`, and
 | input_stage | `cells/input_stage.sch` | A1, fully differential two-stage Miller with CMFB; R1 = 22 units of 1.82 kohm, C1 = 8 MIM units (28.4 pF) |
 | output_stage | `cells/output_stage.sch` | A2, two-stage Miller with a folded-cascode first stage and its CMFB; R2 = 22 units, R3 = 23 units, C3 = C1, R4 = 2.76 Mohm |
 | servo_core | `cells/servo_core.sch` | folded-cascode servo amplifier, input chopper, two current-domain output quads, Miller stage, CMFB, Cint = 73.4 pF MIM per side, park switches across Cint |
-| chopper, chopper_mbb | `cells/chopper*.sch` | CMOS cross-coupled switch quads with their own phase drivers, break-before-make and make-before-break |
+| chopper, chopper_mbb | `cells/chopper*.sch` | CMOS cross-coupled switch quads with their own phase drivers: break-before-make with low-Vt NMOS halves at the servo inputs, make-before-break in the amplifier's current paths |
 | servo | `spice/servo.spice` | servo_core, four Rs of 20 Mohm and two Rfb of 309 kohm |
 | aros | `spice/aros.spice` | the channel, with estimated wire loads on the leaves' ports |
 | coil | `spice/coil.spice` | bench coil: EMF, 10 uH, 20 kohm rising 0.34 %/K |
@@ -98,7 +98,7 @@ make channel
 make test
 ```
 
-`make budget` prints the error budget, and `make schematics` redraws the leaf cells from `cells/draft/`.
+The Makefile makes its own Python environment in build/venv from requirements.txt, so both commands work on a fresh clone. `make budget` prints the error budget, `make release` runs the servo_off release at each corner, `make layout` draws servo_core in Magic and `make layout-png` writes its picture, and `make equivalence BASE=commit` compares the schematics' netlists with those of an earlier commit in netgen.
 
 ## 5. Documents
 
