@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# Makefile  AROS netlists, logic, tests and sign-off
+# Makefile  AROS netlists, logic, layout, tests and sign-off
 # ----------------------------------------------------------------------------
 CELLS   := bias input_stage output_stage servo_core
 XSCHEM  := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
@@ -13,7 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic venv test signoff channel budget clean
+.PHONY: all netlists logic venv test signoff channel budget layout clean
 
 all: venv netlists logic
 
@@ -49,6 +49,29 @@ logic: build/rtl/chop_clock.vvp
 build/rtl/chop_clock.vvp: rtl/chop_clock.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s chop_clock $<
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
+
+# netgen cannot take a subcircuit from the xschem netlist, whose top level
+# instances them ahead of their definitions, so each quad is cut out first
+layout: build/netlist/servo_core.spice layout/servo_core.tcl
+	@mkdir -p build
+	$(MAGIC) layout/servo_core.tcl > build/layout.log 2>&1
+	@cat build/layout/drc.txt
+	@awk 'NF == 2 && $$2 != 0 { bad = 1 } END { exit bad }' build/layout/drc.txt
+	@for cell in chopper chopper_mbb; do \
+	    sed -n "/^\.subckt $$cell /,/^\.ends/p" $< > build/layout/$$cell.schematic.spice; \
+	    netgen -batch lvs "build/layout/$$cell.spice $$cell" \
+	        "build/layout/$$cell.schematic.spice $$cell" $(NETGEN_SETUP) \
+	        build/layout/$$cell.lvs > build/layout/$$cell.netgen.log 2>&1; \
+	    grep -q 'Circuits match uniquely' build/layout/$$cell.lvs \
+	        || { echo "$$cell: layout does not match its schematic"; exit 1; }; \
+	    echo "$$cell: LVS match"; \
+	done
 
 # ----------------------------------------------------------------------------
 # Checks
