@@ -13,7 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic venv test signoff channel budget layout clean
+.PHONY: all netlists logic venv test signoff channel budget layout layout-png clean
 
 all: venv netlists logic
 
@@ -72,6 +72,11 @@ layout: build/netlist/servo_core.spice layout/servo_core.tcl
 	        || { echo "$$cell: layout does not match its schematic"; exit 1; }; \
 	    echo "$$cell: LVS match"; \
 	done
+
+# datasheet picture, committed
+layout-png: layout
+	klayout -zz -rd gds=build/layout/servo_core.gds -rd png=doc/servo_core_layout.png \
+	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/servo_core_png.py
 
 # ----------------------------------------------------------------------------
 # Checks

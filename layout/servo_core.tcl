@@ -45,7 +45,13 @@ proc at {x1 y1 x2 y2} {
 }
 proc rect {layer x1 y1 x2 y2} { at $x1 $y1 $x2 $y2; paint $layer }
 proc via  {kind x1 y1 x2 y2}  { at $x1 $y1 $x2 $y2; sky130::${kind}_draw }
-proc pin  {name layer x1 y1 x2 y2} { at $x1 $y1 $x2 $y2; label $name c $layer; port make }
+proc pin  {name layer x1 y1 x2 y2} {
+    global pins current
+    at $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+    set pins($current.$name) [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
 
 # centre line from (x1, y1) to (x2, y2), half width hw
 proc wire {layer x1 y1 x2 y2 {hw 0.085}} {
@@ -112,6 +118,7 @@ proc ring {tap x1 y1 x2 y2} {
 # m4 tab in the row gap.
 load servo_cint
 cellname delete (UNNAMED)
+set current servo_cint
 set ncol [expr {$cols + 2}]
 set nrow [expr {$rows + 2}]
 
@@ -255,8 +262,9 @@ proc stage {kind x dir len} {
 }
 
 proc chopper_cell {cell wn wp l nax nay pax pay} {
-    global trk span row drv_l drv_wn drv_wp nor_wp delay_l
+    global trk span row drv_l drv_wn drv_wp nor_wp delay_l current
     load $cell
+    set current $cell
     array unset span
     array set row [list ring -0.5  n 0.6  wn $drv_wn  jog 1.37  head 1.87  p 4.15 \
                         wp,inv $drv_wp  wp,nor $nor_wp  rail 6.35]
@@ -265,9 +273,9 @@ proc chopper_cell {cell wn wp l nax nay pax pay} {
     set top  [expr {$sw + max($wn, $wp)}]
     array set trk [list sn.ch 2.45  cn.ch 3.0  chop 3.55 \
         sn 7.3  cn 7.85  sb 8.4  cb 8.95 \
-        a [expr {$top + 0.6}]   b [expr {$top + 0.6}] \
-        x.l [expr {$top + 1.15}]  y.r [expr {$top + 1.15}] \
-        y.l [expr {$top + 1.7}]   x.r [expr {$top + 1.7}]]
+        x.l [expr {$top + 0.6}]   y.r [expr {$top + 0.6}] \
+        y.l [expr {$top + 1.15}]  x.r [expr {$top + 1.15}] \
+        a   [expr {$top + 1.7}]   b   [expr {$top + 1.7}]]
 
     # driver stages, west to east
     set x 0.0
@@ -357,18 +365,25 @@ proc chopper_cell {cell wn wp l nax nay pax pay} {
     wire m3 $ya $ym $yb $ym 0.15
     wire m3 $yb $ym $yb $trk(y.r) 0.15
 
-    # guard ring and ports: a, x, vdd west; b, y, chop east
+    # guard ring and ports: a, x, y and vdd west, b east, chop south
     set rx1 [expr {min(-0.6, $xn) - 0.9}]
     set rx2 [expr {max($dx2, 2 * $xc - $xn) + 0.9}]
-    set ry2 [expr {$trk(x.r) + 0.75}]
+    set ry2 [expr {$trk(a) + 0.75}]
     ring psd $rx1 $row(ring) $rx2 $ry2
     set ex1 [expr {$rx1 - 0.3}]
     set ex2 [expr {$rx2 + 0.3}]
-    foreach t {a x.l} { lappend span($t) $ex1 }
-    foreach t {b y.r chop} { lappend span($t) $ex2 }
+    # chop leaves through the south side at the west end, away from the
+    # signal lines, so that one side of the quad faces the clock
+    set xs [expr {$rx1 + 0.6}]
+    via via2 [expr {$xs - 0.14}] [expr {$trk(chop) - 0.14}] [expr {$xs + 0.14}] [expr {$trk(chop) + 0.14}]
+    lappend span(chop) $xs
+    wire m3 $xs $trk(chop) $xs [expr {$row(ring) - 0.9}] 0.15
+    pin chop m3 [expr {$xs - 0.15}] [expr {$row(ring) - 1.05}] [expr {$xs + 0.15}] [expr {$row(ring) - 0.75}]
+
+    foreach t {a x.l y.l} { lappend span($t) $ex1 }
+    lappend span(b) $ex2
     tracks
-    foreach {name t x1} [list a a $ex1  x x.l $ex1  b b [expr {$ex2 - 0.54}] \
-                              y y.r [expr {$ex2 - 0.54}]  chop chop [expr {$ex2 - 0.54}]] {
+    foreach {name t x1} [list a a $ex1  x x.l $ex1  y y.l $ex1  b b [expr {$ex2 - 0.54}]] {
         pin $name m2 [expr {$x1 - 0.18}] [expr {$trk($t) - 0.18}] [expr {$x1 + 0.36}] [expr {$trk($t) + 0.18}]
     }
     mcon_pad -0.4 $row(rail)
@@ -417,14 +432,15 @@ proc pfet_row {y w l hy} {
 }
 
 proc input_pair {cell w l} {
-    global trk span
+    global trk span current
     load $cell
+    set current $cell
     array unset span
     set xr [expr {4 * $l + 1.45}]
     set yt [expr {$w + 2.35}]
     set xl -2.9
     set xh [expr {$xr + 2.9}]
-    array set trk [list gn [expr {$w + 0.9}]  gp [expr {$w + 1.45}] \
+    array set trk [list gp [expr {$w + 0.9}]  gn [expr {$w + 1.45}] \
         db.b -0.6  tail.b -1.15  da.b -1.7 \
         da.t [expr {$yt + $w + 0.6}]  tail.t [expr {$yt + $w + 1.15}]  db.t [expr {$yt + $w + 1.7}]]
 
@@ -481,17 +497,16 @@ proc input_pair {cell w l} {
     set gy2 [expr {$yh + 1.4}]
     ring psd $gx1 $gy1 $gx2 $gy2
 
-    # ports: gates west and east on m2, drains south and north on m3
-    lappend span(gp) [expr {$gx1 - 0.3}]
-    lappend span(gn) [expr {$gx2 + 0.3}]
+    # ports on m2: gates east, drains and tail west on the upper tracks
+    foreach t {da.t tail.t db.t} { lappend span($t) [expr {$gx1 - 0.3}] }
+    foreach t {gp gn} { lappend span($t) [expr {$gx2 + 0.3}] }
     tracks
-    pin gp m2 [expr {$gx1 - 0.48}] [expr {$trk(gp) - 0.18}] [expr {$gx1 + 0.2}] [expr {$trk(gp) + 0.18}]
-    pin gn m2 [expr {$gx2 - 0.2}] [expr {$trk(gn) - 0.18}] [expr {$gx2 + 0.48}] [expr {$trk(gn) + 0.18}]
-    wire m3 -1.7 $trk(da.b) -1.7 [expr {$gy1 - 0.3}] 0.15
-    wire m3 [expr {$xr + 1.7}] $trk(db.t) [expr {$xr + 1.7}] [expr {$gy2 + 0.3}] 0.15
-    pin da   m3 -1.85 [expr {$gy1 - 0.45}] -1.55 [expr {$gy1 + 0.15}]
-    pin db   m3 [expr {$xr + 1.55}] [expr {$gy2 - 0.15}] [expr {$xr + 1.85}] [expr {$gy2 + 0.45}]
-    pin tail m1 [expr {$xl - 0.145}] [expr {$yl + 1}] [expr {$xl + 0.145}] [expr {$yl + 1.5}]
+    foreach {name t} {da da.t tail tail.t db db.t} {
+        pin $name m2 [expr {$gx1 - 0.48}] [expr {$trk($t) - 0.18}] [expr {$gx1 + 0.2}] [expr {$trk($t) + 0.18}]
+    }
+    foreach name {gp gn} {
+        pin $name m2 [expr {$gx2 - 0.2}] [expr {$trk($name) - 0.18}] [expr {$gx2 + 0.48}] [expr {$trk($name) + 0.18}]
+    }
     pin vss  m1 [expr {$gx1 - 0.145}] [expr {$gy1 + 1}] [expr {$gx1 + 0.145}] [expr {$gy1 + 1.5}]
     save $cell
 }
@@ -499,38 +514,555 @@ proc input_pair {cell w l} {
 input_pair servo_inpair $pair_w $pair_l
 
 # ============================================================================
-# servo_core floorplan
+# Amplifier rows
 # ============================================================================
-# Placement only: the amplifier, CMFB, servo_off switches and all wiring
-# come with the assembly.  The input chopper sits west of the array at its
-# mid-height, turned so that a faces the ina bus (north-west) and b the inb
-# bus (south-west); the pair sits west of it with gp north and gn south.
-proc place {cell name orient cx cy} {
-    at 0 0 0 0
-    getcell $cell $orient
-    identify $name
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [format %.3fum [expr {$cx - ($x2 - $x1) * 0.0025}]] [format %.3fum [expr {$cy - ($y2 - $y1) * 0.0025}]]
+# A row is one or more diffusion islands on a common baseline.  Each source
+# or drain contact rises in m1 to its net's m2 track above the row, or on
+# to the tap rail beyond the tracks; each gate head falls to its net's
+# track below.  m3 trunks join the tracks of different rows.
+
+# tracks above for diffusion nets, then the rail; tracks below for gates
+proc row {name rail y w above below} {
+    global trk rowdef
+    set rowdef($name) [list $y $rail]
+    set ty [expr {$y + $w + 0.6}]
+    foreach net $above {
+        set trk($name.$net) $ty
+        set ty [expr {$ty + 0.6}]
+    }
+    set trk($name.rail) [expr {$ty + 0.2}]
+    set ty [expr {$y - 1.0}]
+    foreach net $below {
+        set trk($name.$net.g) $ty
+        set ty [expr {$ty - 0.6}]
+    }
 }
+
+# tap strip under the rail's m1
+proc rail {name tap x1 x2} {
+    global trk
+    set y   $trk($name.rail)
+    set cut [expr {$tap eq "psd" ? "psc" : "nsc"}]
+    rect $tap  $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect $cut  [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect li    $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect mcon  [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect m1    $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+}
+
+# Islands of fingers from x: seq alternates diffusion and gate nets, and
+# "|" for a gate net ends an island.  A gate on the rail is a dummy, tied
+# to the contact before it.  Returns the east end.
+proc strip {name kind x w l seq} {
+    global ends
+    global rowdef trk
+    lassign $rowdef($name) y rail
+    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    set dc   [expr {$kind eq "n" ? "ndc" : "pdc"}]
+    set cg   [expr {max(0.06, (0.6 - $l - 0.17) / 2.0)}]
+    set top  [expr {$y + $w}]
+    set hy   [expr {$y - 0.4}]
+
+    # islands first, so that contacts and gates land on diffusion
+    set cx [expr {$x + 0.145}]
+    set x1 $x
+    set items {}
+    foreach {net gate} [concat $seq {{}}] {
+        lappend items c $cx $net
+        if {$gate in {"" "|"}} {
+            rect $diff $x1 $y [expr {$cx + 0.145}] $top
+            set x1 [expr {$cx + 0.545}]
+            set cx [expr {$x1 + 0.145}]
+            continue
+        }
+        set gl [expr {$cx + 0.085 + $cg}]
+        lappend items g $gl $gate
+        set cx [expr {$gl + $l + $cg + 0.085}]
+    }
+
+    set last 0
+    foreach {what at net} $items {
+        if {$what eq "c"} {
+            set cy [expr {$top - 0.145}]
+            contact $dc $at $y $top
+            mcon_pad $at $cy
+            if {$net eq $rail} {
+                wire m1 $at $cy $at $trk($name.rail) 0.13
+            } else {
+                drop $name.$net $at $cy
+            }
+            set last $at
+            continue
+        }
+        set gx [expr {$at + $l / 2.0}]
+        rect poly $at [expr {$hy - 0.165}] [expr {$at + $l}] [expr {$top + 0.13}]
+        if {$kind eq "plvt"} { rect pmoslvt $at $y [expr {$at + $l}] $top }
+        gate_pad $gx $hy
+        if {$net eq $rail} {
+            wire li $gx $hy $last $hy
+            wire li $last $hy $last $y
+        } else {
+            mcon_pad $gx $hy
+            drop $name.$net.g $gx $hy
+        }
+    }
+    lappend ends($name) [expr {$x1 - 0.545}]
+    return [expr {$x1 - 0.545}]
+}
+
+# m3 trunk at x through the named tracks
+proc trunk {x args} {
+    global trk span
+    set ys {}
+    foreach t $args {
+        lappend ys $trk($t)
+        via via2 [expr {$x - 0.14}] [expr {$trk($t) - 0.14}] [expr {$x + 0.14}] [expr {$trk($t) + 0.14}]
+        lappend span($t) $x
+    }
+    set ys [lsort -real $ys]
+    wire m3 $x [lindex $ys 0] $x [lindex $ys end] 0.15
+}
+
+# via stack at (x, y) from metal level lo up to hi
+proc stack {x y lo hi} {
+    foreach k {1 2 3 4} kind {via1 via2 via3 via4} h {0.13 0.14 0.16 0.59} {
+        if {$k >= $lo && $k < $hi} { via $kind [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
+    }
+    foreach k {2 3 4} layer {m2 m3 m4} {
+        if {$k > $lo && $k < $hi} { rect $layer [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}] }
+    }
+}
+
+# subcell with its origin at (x, y); its pin PIN becomes the track INST.PIN
+proc put {cell inst x y} {
+    global pins trk pinx
+    at $x $y $x $y
+    getcell $cell child 0 0
+    identify $inst
+    foreach key [array names pins $cell.*] {
+        set name [lindex [split $key .] 1]
+        lassign $pins($key) px py
+        set trk($inst.$name)  [expr {$py + $y}]
+        set pinx($inst.$name) [expr {$px + $x}]
+    }
+}
+
+# a subcell pin joins its track, which runs on to the trunks
+proc tie {track} {
+    global pinx span
+    lappend span($track) $pinx($track)
+}
+
+# MIM capacitor drawn whole: top plate on m4, bottom plate on m3
+proc mim {x y side} {
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + $side + 0.2}] [expr {$y + $side + 0.2}]
+    rect mimcap $x $y [expr {$x + $side}] [expr {$y + $side}]
+    rect mimcapcontact [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $side - 0.2}] [expr {$y + $side - 0.2}]
+    rect m4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x + $side - 0.195}] [expr {$y + $side - 0.195}]
+}
+
+# res_high_po segments of length l in series, west to east; returns the
+# m1 heads at the two ends as {x y} pairs
+proc poly_res {name x y l n} {
+    at $x $y $x $y
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w 0.35 l $l nx $n snake 0 guard 0
+    set top [expr {$y + $l + 3.08}]
+    set bot [expr {$y + 1.08}]
+    for {set i 0} {$i < $n - 1} {incr i} {
+        set xa [expr {$x + 0.175 + $i * 0.83}]
+        set hy [expr {$i % 2 ? $bot - 0.8 : $top + 0.8}]
+        rect m1 [expr {$xa - 0.125}] [expr {$hy - 0.2}] [expr {$xa + 0.955}] [expr {$hy + 0.2}]
+    }
+    set xe [expr {$x + 0.175 + ($n - 1) * 0.83}]
+    return [list [list [expr {$x + 0.175}] [expr {$bot - 0.8}]] [list $xe [expr {$n % 2 ? $top + 0.8 : $bot - 0.8}]]]
+}
+
+# ============================================================================
+# servo_core
+# ============================================================================
 load servo_core
-place servo_cint   xcint     0    0      0
-place chopper      xchopin   90  -235    0
-place servo_inpair xpair     90  -265    0
-place chopper_mbb  xchopload 0   -300   25
-place chopper_mbb  xchopsink 0   -300  -25
+set current servo_core
+array unset span
+array unset trk
+array unset pinx
+
+# ----------------------------------------------------------------------------
+# Floorplan (um)
+# ----------------------------------------------------------------------------
+# West of the array the rows stack above a band that holds the three quads
+# and the input pair.  chop runs on one line under the band, so that every
+# quad turns its drivers to the clock and its signal side to the rows.
+# ina and inb come down and up to the input quad at the array's mid-height,
+# and intp and intn run on spines between the quad and the array.
+set y0      131.4                       ;# array mid-height: the input quad's a and b
+set x_in    -42                         ;# input quad
+set x_pair  -57.32                      ;# input pair, its gates level with the quad's x and y
+set x_sink  -84                         ;# quad between the pair and the NMOS cascodes
+set x_load  -106                        ;# quad between the loads and the PMOS cascodes
+set y_band  [expr {$y0 - 11.95}]
+set y_pair  [expr {$y0 - 7.0}]
+set y_mbb   [expr {$y_pair + 12.95 - 13.53}]
+set y_chop  116.8
+set x_ina   -45.9                       ;# spines, m4
+set x_inb   -26.5
+set x_intp  -23
+set x_intn  -20
+set x_row   -170                        ;# west end of the rows
+set x_ch    [expr {$x_row - 1.5}]       ;# west channel, m3 at 0.8 um pitch going west
+set y_cc    230.5                       ;# Miller capacitors
+set x_gap   -111                        ;# between them: the Rz pair
+
+put servo_cint   xcint     0       0
+put chopper      xchopin   $x_in   $y_band
+put servo_inpair xpair     $x_pair $y_pair
+put chopper_mbb  xchopsink $x_sink $y_mbb
+put chopper_mbb  xchopload $x_load $y_mbb
+
+# ----------------------------------------------------------------------------
+# NMOS sinks and cascodes
+# ----------------------------------------------------------------------------
+# sinks on cmctl, L 4 um, with the common-mode diode and dump sinks
+row r4 vss 144 8 {cmy da db cmx} {cmdump cmctl}
+set e4 [strip r4 n $x_row 8 4 {cmy cmdump vss cmctl da cmctl vss cmctl db cmctl vss cmctl db cmctl vss
+    cmctl da cmctl vss cmctl cmx}]
+
+# cascodes on vbnc, L 2 um, with the cascode replica diode
+row r3 vss 160 8 {cmy ncn s1n s1p ncp cmdump cmctl cmx vbnx vbnc} {vbnc}
+set e3 [strip r3 n $x_row 8 2 {cmy vbnc cmdump vbnc cmy vbnc cmdump | ncn vbnc s1n vbnc ncn |
+    ncp vbnc s1p vbnc ncp vbnc s1p vbnc ncp | ncn vbnc s1n vbnc ncn | cmctl vbnc cmx vbnc cmctl vbnc cmx |
+    vbnx vbnc vbnc vbnc vbnx}]
+set e [expr {max($e3, $e4)}]
+foreach r {r4 r3} { rail $r psd [expr {$x_row - 0.5}] [expr {$e + 0.5}] }
+ring psd [expr {$x_row - 1.3}] 141.5 [expr {$e + 1.3}] 175.9
+
+# ----------------------------------------------------------------------------
+# PMOS cascodes and mirrors, one well on vdd
+# ----------------------------------------------------------------------------
+# cascodes on vbpc, L 2 um, and their reference diode
+row r2 vdd 179 8 {pcn s1n s1p pcp vbpc} {vbpc}
+set e [strip r2 p $x_row 1 2 {vdd vbpc vbpc}]
+strip r2 p [expr {$e + 2}] 8 2 {pcn vbpc s1n vbpc pcn | pcp vbpc s1p vbpc pcp vbpc s1p vbpc pcp |
+    pcn vbpc s1n vbpc pcn}
+
+# mirrors on ib, L 2 um: output devices and loads
+row r1b vdd 193 5 {ao_p pla plb ao_n} {ib}
+set e [strip r1b p $x_row 5 2 {vdd vdd vdd ib ao_p ib vdd ib ao_p ib vdd ib ao_p ib vdd ib pla ib vdd
+    ib plb ib vdd ib ao_n ib vdd ib ao_n ib vdd ib ao_n ib vdd vdd vdd}]
+
+# mirrors on ib: bias diode, tail and the bias branches
+row r1 vdd 204 5 {cmtail vbnm ib tail vbnc} {ib}
+strip r1 p $x_row 5 2 {cmtail ib vdd ib cmtail ib vdd ib vbnm ib vdd ib ib ib vdd ib ib ib vdd
+    ib tail ib vdd ib tail ib vdd ib tail ib vdd ib tail ib vdd ib vbnc}
+foreach r {r2 r1b r1} { rail $r nsd [expr {$x_row - 0.5}] [expr {$e + 0.5}] }
+ring nsd [expr {$x_row - 1.3}] 177.2 [expr {$e + 1.3}] 213.7
+rect nwell [expr {$x_row - 1.7}] 176.8 [expr {$e + 1.7}] 214.1
+
+# ----------------------------------------------------------------------------
+# Output devices and the cascode reference sinks
+# ----------------------------------------------------------------------------
+row r5 vss 218 5 {ao_n ao_p vbpc vbnm} {s1n s1p vbnm}
+set e [strip r5 n $x_row 5 1 {vss vss vss s1n ao_n s1n vss s1p ao_p s1p vss s1p ao_p s1p vss s1n ao_n s1n vss vss vss}]
+set e [strip r5 n [expr {$e + 2}] 1 4 {vbpc vbnm vss vbnm vbnm}]
+rail r5 psd [expr {$x_row - 0.5}] [expr {$e + 0.5}]
+ring psd [expr {$x_row - 1.3}] 215.2 [expr {$e + 1.3}] 227.2
+
+# ----------------------------------------------------------------------------
+# Common-mode pair, low Vt, in its own well on cmtail
+# ----------------------------------------------------------------------------
+set x_cm [expr {$x_row + 40}]
+row cm cmtail 104 3 {cmctl cmdump} {cm vref}
+set e [strip cm plvt $x_cm 3 1 {cmctl cm cmtail vref cmdump vref cmtail cm cmctl}]
+rail cm nsd [expr {$x_cm - 0.5}] [expr {$e + 0.5}]
+ring nsd [expr {$x_cm - 1.6}] 101.6 [expr {$e + 1.1}] 109.8
+rect nwell [expr {$x_cm - 2.0}] 101.2 [expr {$e + 1.5}] 110.2
+ring psd [expr {$x_cm - 3.4}] 99.8 [expr {$e + 2.9}] 111.6
+
+# ----------------------------------------------------------------------------
+# Park switches and the servo_off inverter
+# ----------------------------------------------------------------------------
+# intp parks on ina and intn on inb through T-switches whose middle node is
+# clamped to vref while the servo runs
+row snp vss 143 1 {intp parkp ina vref} {servo_off servo_on}
+set e [strip snp n -61 1 0.15 {intp servo_off parkp}]
+set e [strip snp n [expr {$e + 1}] 0.42 0.5 {parkp servo_off ina}]
+set e [strip snp n [expr {$e + 1}] 0.42 0.15 {vref servo_on parkp}]
+rail snp psd -61.5 [expr {$e + 0.5}]
+row spp vdd 149.5 1 {intp parkp ina vref} {servo_on servo_off}
+set e [strip spp p -61 1 0.15 {intp servo_on parkp}]
+set e [strip spp p [expr {$e + 1}] 0.42 0.5 {parkp servo_on ina}]
+set e [strip spp p [expr {$e + 1}] 0.42 0.15 {vref servo_off parkp}]
+rail spp nsd -61.5 [expr {$e + 0.5}]
+rect nwell -62.2 149.0 [expr {$e + 1.2}] [expr {$trk(spp.rail) + 0.45}]
+
+row snn vss 108 1 {servo_on intn parkn inb vref} {servo_off servo_on}
+set e [strip snn n -40 0.42 0.15 {servo_on servo_off vss}]
+set e [strip snn n [expr {$e + 1}] 0.42 0.15 {vref servo_on parkn}]
+set e [strip snn n [expr {$e + 1}] 0.42 0.5 {inb servo_off parkn}]
+set e [strip snn n [expr {$e + 1}] 1 0.15 {parkn servo_off intn}]
+rail snn psd -42.6 [expr {$e + 0.5}]
+row spn vdd 100.5 1 {servo_on intn parkn inb vref} {servo_on servo_off}
+set e [strip spn p -40 0.84 0.15 {servo_on servo_off vdd}]
+set e [strip spn p [expr {$e + 1}] 0.42 0.15 {vref servo_off parkn}]
+set e [strip spn p [expr {$e + 1}] 0.42 0.5 {inb servo_on parkn}]
+set e [strip spn p [expr {$e + 1}] 1 0.15 {parkn servo_on intn}]
+rail spn nsd -42.6 [expr {$e + 0.5}]
+rect nwell -43.3 100.0 [expr {$e + 1.2}] [expr {$trk(spn.rail) + 0.45}]
+
+# ----------------------------------------------------------------------------
+# Passives
+# ----------------------------------------------------------------------------
+# Miller capacitors side by side, the Rz pair between them
+mim [expr {$x_gap - 3.5 - 47.8}] $y_cc 47.8
+mim [expr {$x_gap + 3.5}] $y_cc 47.8
+foreach name {rzp rzn} x [list [expr {$x_gap - 0.9}] [expr {$x_gap + 0.9}]] {
+    poly_res $name [expr {$x - 0.175}] 219 2.5 1
+}
+
+# common-mode sense network, cm in the middle, and the replica resistor
+lassign [poly_res rcmp  $x_row               62 25 12] rcmp_a rcmp_b
+lassign [poly_res rcmn  [expr {$x_row + 12}] 62 25 12] rcmn_a rcmn_b
+lassign [poly_res rcasx [expr {$x_row + 24}] 62 25 4]  rcasx_a rcasx_b
+set x_ccm [expr {$x_row + 32}]
+mim $x_ccm 80 12
+mim [expr {$x_ccm + 16}] 80 12
+
+# ----------------------------------------------------------------------------
+# Lines between subcell pins
+# ----------------------------------------------------------------------------
+# gp and gn run straight across from the pair to the input quad
+foreach {pair quad} {gp x gn y} {
+    tie xpair.$pair
+    lappend span(xpair.$pair) $pinx(xchopin.$quad)
+}
+
+# The folding-node quad takes db on a and da on b, with ncp on x and ncn
+# on y: the quad is symmetric under that exchange, and it lets da turn
+# straight in while db passes over the quad.
+tie xpair.da
+lappend span(xpair.da) $pinx(xchopsink.b)
+foreach t {xpair.tail xpair.db xchopsink.a xchopsink.x xchopsink.y
+           xchopload.a xchopload.b xchopload.x xchopload.y} { tie $t }
+
+# ----------------------------------------------------------------------------
+# Trunks
+# ----------------------------------------------------------------------------
+set trk(vref.w)    96.4
+set trk(off.w)     97.0
+set trk(bot.vss)   60.2
+set trk(bot.vbnx)  60.8
+set trk(bot.intn)  58.4
+set trk(bot.intp)  59.0
+set trk(bot.cm)    59.6
+set trk(tail.e)   157.3
+
+# west channel: bias and common-mode nets; cmtail leaves its rings on m2
+set trk(cm.cmtail) $trk(cm.rail)
+stack [expr {$x_cm + 0.5}] $trk(cm.cmtail) 1 2
+lappend span(cm.cmtail) [expr {$x_cm + 0.5}]
+set k 0
+foreach tracks {
+    {r3.cmy r4.cmy}
+    {r3.cmx r4.cmx}
+    {r3.cmdump r4.cmdump.g cm.cmdump}
+    {r3.cmctl r4.cmctl.g cm.cmctl}
+    {r3.vbnx bot.vbnx}
+    {r1.vbnc r3.vbnc r3.vbnc.g}
+    {r2.vbpc r2.vbpc.g r5.vbpc}
+    {r1.vbnm r5.vbnm r5.vbnm.g}
+    {r1.cmtail cm.cmtail}
+    {r1.ib r1.ib.g r1b.ib.g}
+    {cm.vref.g vref.w}
+} {
+    trunk [expr {$x_ch - 0.8 * $k}] {*}$tracks
+    incr k
+}
+set x_vdd  [expr {$x_ch - 0.8 * $k}]
+set x_vss  [expr {$x_vdd - 0.8}]
+set x_west [expr {$x_vss - 2.0}]
+
+# east channel: from the band up to the rows, 1.6 um apart against coupling;
+# tail leaves the pair upwards, clear of da and db
+foreach {x tracks} {
+    -125.2  {xchopload.x r2.pcn}
+    -123.6  {xchopload.a r1b.pla}
+    -122.0  {xchopload.y r2.pcp}
+    -120.4  {tail.e r1.tail}
+    -92.4   {xchopload.b r1b.plb}
+    -90.4   {xchopsink.x r3.ncp}
+    -89.6   {xchopsink.y r3.ncn}
+    -87.6   {xchopsink.a xpair.db r4.db}
+    -69.4   {xpair.da r4.da}
+    -66.2   {xpair.tail tail.e}
+} { trunk $x {*}$tracks }
+
+# output side: s1 up to Rz, ao up to the Miller capacitors' bottom plates
+set x_s1p [expr {$x_gap - 0.9}]
+set x_s1n [expr {$x_gap + 0.9}]
+set x_aop [expr {$x_gap - 3.45}]
+set x_aon [expr {$x_gap + 3.45}]
+trunk $x_s1p r3.s1p r2.s1p r5.s1p.g
+trunk $x_s1n r3.s1n r2.s1n r5.s1n.g
+trunk $x_aop r1b.ao_p r5.ao_p
+trunk $x_aon r1b.ao_n r5.ao_n
+foreach x [list $x_aop $x_aon] { wire m3 $x $trk(r5.ao_n) $x [expr {$y_cc + 0.5}] 0.15 }
+
+# Rz: s1 at the foot, z up to the top plate
+foreach x [list $x_s1p $x_s1n] side {-1 1} {
+    wire m3 $x $trk(r5.s1p.g) $x 220.08 0.15
+    stack $x 220.08 1 3
+    stack $x 224.58 1 4
+    wire m4 $x 224.58 $x [expr {$y_cc + 1}] 0.3
+    wire m4 $x [expr {$y_cc + 1}] [expr {$x_gap + $side * 3.8}] [expr {$y_cc + 1}] 0.3
+}
+
+# Rlink: one square of m1 from each output to its integrator node
+foreach {x y net} [list $x_aop 228.6 intp  $x_aon 227.6 intn] {
+    stack $x $y 1 3
+    wire m1 $x $y [expr {$x + 2.6}] $y 0.5
+    at [expr {$x + 0.8}] [expr {$y - 0.5}] [expr {$x + 1.8}] [expr {$y + 0.5}]
+    paint rm1
+    stack [expr {$x + 2.6}] $y 1 2
+    set trk(link.$net) $y
+    lappend span(link.$net) [expr {$x + 2.6}]
+}
+
+# common-mode network: resistor heads drop to the lines under them, bottom
+# plates reach down to theirs, and the top plates join the cm trunk on m4
+foreach {net at} [list bot.intp $rcmp_a  bot.cm $rcmp_b  bot.cm $rcmn_a  bot.intn $rcmn_b \
+                       bot.vbnx $rcasx_a  bot.vss $rcasx_b] {
+    drop $net {*}$at
+}
+foreach {x net} [list [expr {$x_ccm + 6}] bot.intp  [expr {$x_ccm + 22}] bot.intn] {
+    wire m3 $x 79.9 $x $trk($net) 0.15
+    via via2 [expr {$x - 0.14}] [expr {$trk($net) - 0.14}] [expr {$x + 0.14}] [expr {$trk($net) + 0.14}]
+    lappend span($net) $x
+}
+set x [expr {$x_ccm - 2.5}]
+trunk $x bot.cm cm.cm.g
+stack $x 86 3 4
+wire m4 $x 86 [expr {$x_ccm + 17}] 86 0.4
+
+# ----------------------------------------------------------------------------
+# Control lines
+# ----------------------------------------------------------------------------
+# servo_off, servo_on and vref rise beside the input pair from the lower
+# switch rows to the upper ones; vref and servo_off continue west
+trunk -63.0 off.w spn.servo_off.g snn.servo_off.g snp.servo_off.g spp.servo_off.g
+trunk -63.8 spn.servo_on spn.servo_on.g snn.servo_on snn.servo_on.g snp.servo_on.g spp.servo_on.g
+trunk -64.6 vref.w spn.vref snn.vref snp.vref spp.vref
+trunk -49.0 snp.parkp spp.parkp
+trunk -32.8 snn.parkn spn.parkn
+
+# chop: one line under the band, a stub up to each quad
+set trk(chop) $y_chop
+foreach q {xchopin xchopsink xchopload} {
+    set x $pinx($q.chop)
+    wire m3 $x $trk($q.chop) $x $y_chop 0.15
+    via via2 [expr {$x - 0.14}] [expr {$y_chop - 0.14}] [expr {$x + 0.14}] [expr {$y_chop + 0.14}]
+    lappend span(chop) $x
+}
+
+# ----------------------------------------------------------------------------
+# Spines
+# ----------------------------------------------------------------------------
+# ina and inb leave the array's buses on m5 and reach the quad on m4
+lassign $pins(servo_cint.ina) xb yn
+lassign $pins(servo_cint.inb) xb ys
+foreach {net x y pin} [list ina $x_ina $yn a  inb $x_inb $ys b] {
+    rect m5 [expr {$x - 0.71}] [expr {$y - 0.8}] [expr {$xb + 1}] [expr {$y + 0.8}]
+    stack $x $y 4 5
+    wire m4 $x $y $x $y0 0.3
+    stack $x $y0 2 4
+    tie xchopin.$pin
+    lappend span(xchopin.$pin) $x
+}
+foreach t {snp.ina spp.ina} { lappend span($t) $x_ina; stack $x_ina $trk($t) 2 4 }
+foreach t {snn.inb spn.inb} { lappend span($t) $x_inb; stack $x_inb $trk($t) 2 4 }
+
+# intp and intn leave the buses on m2 and run the height of the core on m4
+foreach {x y y2} [list $x_intp $yn $trk(bot.intp)  $x_intn $ys $trk(link.intn)] {
+    rect m2 [expr {$x - 0.3}] [expr {$y - 0.75}] [expr {$xb + 1}] [expr {$y + 0.75}]
+    stack $x $y 2 4
+    wire m4 $x $y $x $y2 0.3
+}
+foreach t {link.intp snp.intp spp.intp bot.intp} { lappend span($t) $x_intp; stack $x_intp $trk($t) 2 4 }
+foreach t {link.intn snn.intn spn.intn bot.intn} { lappend span($t) $x_intn; stack $x_intn $trk($t) 2 4 }
+
+# ----------------------------------------------------------------------------
+# Power
+# ----------------------------------------------------------------------------
+# m3 trunks at the west edge; rails run out to them on m1, the quads and
+# the switch rows on m4
+foreach r {r2 r1b r1} { wire m1 $x_vdd $trk($r.rail) $x_row $trk($r.rail) 0.2; stack $x_vdd $trk($r.rail) 1 3 }
+foreach r {r4 r3 r5} { wire m1 $x_vss $trk($r.rail) $x_row $trk($r.rail) 0.2; stack $x_vss $trk($r.rail) 1 3 }
+
+# quads; the stacks on the guard rings keep clear of the chop stubs
+set y_qdd [expr {$y_mbb + 6.35}]
+set y_qss [expr {$y_mbb - 0.5}]
+foreach {x y lo} [list $x_vdd $y_qdd 3  $pinx(xchopload.vdd) $y_qdd 1  $pinx(xchopsink.vdd) $y_qdd 1] { stack $x $y $lo 4 }
+wire m4 $x_vdd $y_qdd $pinx(xchopsink.vdd) $y_qdd 0.3
+foreach {x y lo} [list $x_vss $y_qss 3  [expr {$pinx(xchopload.vss) + 2.5}] $y_qss 1 \
+                       [expr {$pinx(xchopsink.vss) + 2.5}] $y_qss 1  $pinx(xpair.vss) $y_qss 1] { stack $x $y $lo 4 }
+wire m4 $x_vss $y_qss $pinx(xpair.vss) $y_qss 0.3
+
+# switch rows; the input quad takes its supplies from the lower rows
+foreach {r x} [list spp $x_vdd  snp $x_vss  spn $x_vdd  snn $x_vss] {
+    set y  $trk($r.rail)
+    set xe [expr {[lindex $ends($r) end] - 0.3}]
+    stack $x $y 3 4
+    stack $xe $y 1 4
+    wire m4 $x $y $xe $y 0.3
+}
+foreach {r x pin} [list spn $pinx(xchopin.vdd) vdd  snn -36 vss] {
+    stack $x $trk($r.rail) 1 3
+    wire m1 $x $trk($r.rail) -40 $trk($r.rail) 0.2
+    wire m3 $x $trk($r.rail) $x $trk(xchopin.$pin) 0.15
+    stack $x $trk(xchopin.$pin) 1 3
+}
+
+# common-mode rings, the replica resistor and the trunks' extent
+set trk(cm.vss) 99.8
+stack $x_vss $trk(cm.vss) 1 3
+wire m1 $x_vss $trk(cm.vss) [expr {$x_cm - 3.4}] $trk(cm.vss) 0.145
+wire m3 $x_vdd $trk(spn.rail) $x_vdd $trk(r1.rail) 0.15
+wire m3 $x_vss $trk(bot.vss) $x_vss $trk(r5.rail) 0.15
+lappend span(bot.vss) $x_vss
+via via2 [expr {$x_vss - 0.14}] [expr {$trk(bot.vss) - 0.14}] [expr {$x_vss + 0.14}] [expr {$trk(bot.vss) + 0.14}]
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+foreach {net t} {chop chop  vref vref.w  servo_off off.w  ib r1b.ib.g} {
+    lappend span($t) $x_west
+    pin $net m2 $x_west [expr {$trk($t) - 0.18}] [expr {$x_west + 0.5}] [expr {$trk($t) + 0.18}]
+}
+foreach {net x y} [list vdd $x_vdd $trk(r1.rail)  vss $x_vss $trk(r5.rail)] {
+    wire m3 $x $y $x [expr {$y + 2}] 0.15
+    pin $net m3 [expr {$x - 0.15}] [expr {$y + 1.5}] [expr {$x + 0.15}] [expr {$y + 2}]
+}
+foreach {net layer y} [list ina m5 $yn  intp m2 $yn  inb m5 $ys  intn m2 $ys] {
+    pin $net $layer [expr {$xb - 2}] [expr {$y - 0.75}] [expr {$xb - 1}] [expr {$y + 0.75}]
+}
+
+tracks
 save servo_core
 
 # ============================================================================
 # Output and checks
 # ============================================================================
+# Every GDS is written before the first DRC check, because the check loads
+# the DRC's own CIF style, whose output lacks derived layers such as RPM.
+set cells {servo_cint chopper chopper_mbb servo_inpair servo_core}
 writeall force
+foreach cell $cells {
+    load $cell
+    gds write $cell
+}
 drc style drc(full)
 set report [open drc.txt w]
-foreach cell {servo_cint chopper chopper_mbb servo_inpair servo_core} {
+foreach cell $cells {
     load $cell
     select top cell
-    gds write $cell
     drc check
     drc catchup
     puts $report "$cell [drc list count total]"
