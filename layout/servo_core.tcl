@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# servo_core.tcl  servo_core layout: Cint, chopper quads, input pair
+# servo_core.tcl  servo_core layout, every device drawn by hand
 # ----------------------------------------------------------------------------
 
 # ============================================================================
@@ -14,10 +14,11 @@ set unit_py   29.2      ;# row pitch, same rule
 set cols      12        ;# active checkerboard, 48 units per side
 set rows      8
 
-# input chopper switches; the amplifier repair may resize them
-set sw_wn     0.42      ;# small and balanced for low injection
-set sw_wp     0.42      ;# pfet half of each gate, the same size
+# input chopper switches; the amplifier repair may still resize them
+set sw_wn     0.42      ;# minimum, for the least injected charge
+set sw_wp     0         ;# no pfet halves: at the 0.7 V common mode they barely conduct
 set sw_l      0.15
+set sw_lvt    1         ;# low-Vt nfets conduct at 0.7 V at ss_cold
 # output quad switches
 set mbb_wn    1.0       ;# low drop at the folding current
 set mbb_wp    2.0       ;# pfet half of each gate
@@ -207,11 +208,13 @@ save servo_cint
 # Chopper quads
 # ============================================================================
 # Driver stages at the bottom, the phase lines above them, then the switch
-# row and the a, b, x, y lines on top: the switch gates face the phase
+# row and the x, y, a, b lines on top: the switch gates face the phase
 # lines and the switch diffusions face the signal lines.  Switch row from
 # the west: nfet pair on a, pfet pair on a, pfet pair on b, nfet pair on b,
 # a mirror image with a and b swapped.  x and y trade levels at the centre
-# so that a and b see both alike.
+# so that a and b see both alike.  x, y and a leave on the west side, a
+# topmost, b on the east side and chop through the south side, so that a
+# quad's signals and its clock never meet outside it.
 
 # Driver stage: output region, gate(s), far region, P over N on shared
 # poly.  An inverter's far region is its source; a nor2 has no pfet contact
@@ -261,7 +264,7 @@ proc stage {kind x dir len} {
     return [list $x2 $out $heads]
 }
 
-proc chopper_cell {cell wn wp l nax nay pax pay} {
+proc chopper_cell {cell wn wp l nax nay pax pay {lvt 0}} {
     global trk span row drv_l drv_wn drv_wp nor_wp delay_l current
     load $cell
     set current $cell
@@ -317,10 +320,12 @@ proc chopper_cell {cell wn wp l nax nay pax pay} {
     # drops 0.55 um clear of the phase drops
     set wi  [expr {0.98 + 2 * $l}]
     set xn  [expr {min($xc - 1.4 - 2 * $wi, $out(sd2) - 1.24 - 1.5 * $l)}]
-    foreach {type x1 g1 g2 in} [list n $xn $nax $nay a \
-                                     p [expr {$xc - 0.7 - $wi}] $pax $pay a \
-                                     p [expr {$xc + 0.7}] $pay $pax b \
-                                     n [expr {2 * $xc - $xn - $wi}] $nay $nax b] {
+    set pairs [list n $xn $nax $nay a]
+    if {$wp > 0} {
+        lappend pairs p [expr {$xc - 0.7 - $wi}] $pax $pay a  p [expr {$xc + 0.7}] $pay $pax b
+    }
+    lappend pairs n [expr {2 * $xc - $xn - $wi}] $nay $nax b
+    foreach {type x1 g1 g2 in} $pairs {
         set w  [expr {$type eq "n" ? $wn : $wp}]
         set x2 [expr {$x1 + $wi}]
         set yc [expr {$sw + $w - 0.145}]
@@ -336,6 +341,7 @@ proc chopper_cell {cell wn wp l nax nay pax pay} {
             set gl [expr {$x1 + 0.29 + $k * ($l + 0.40)}]
             set gx [expr {$gl + $l / 2.0}]
             rect poly $gl [expr {$sh - 0.085}] [expr {$gl + $l}] [expr {$sw + $w + 0.13}]
+            if {$type eq "n" && $lvt} { rect nmoslvt $gl $sw [expr {$gl + $l}] [expr {$sw + $w}] }
             gate_pad $gx $sh
             mcon_pad $gx $sh
             drop $g $gx $sh
@@ -343,13 +349,15 @@ proc chopper_cell {cell wn wp l nax nay pax pay} {
     }
 
     # switch pfet well, tapped down to the driver rail
-    set wtop [expr {$sw + $wp}]
-    rect nwell [expr {$xc - 0.88 - $wi}] [expr {$sw - 0.25}] [expr {$xc + 0.88 + $wi}] [expr {$wtop + 0.25}]
-    rect nsd   [expr {$xc - 0.25}] $sw [expr {$xc + 0.25}] $wtop
-    contact nsc $xc $sw $wtop
-    mcon_pad $xc [expr {$sw + 0.145}]
-    mcon_pad $xc $row(rail)
-    wire m1 $xc $row(rail) $xc [expr {$sw + 0.145}] 0.13
+    if {$wp > 0} {
+        set wtop [expr {$sw + $wp}]
+        rect nwell [expr {$xc - 0.88 - $wi}] [expr {$sw - 0.25}] [expr {$xc + 0.88 + $wi}] [expr {$wtop + 0.25}]
+        rect nsd   [expr {$xc - 0.25}] $sw [expr {$xc + 0.25}] $wtop
+        contact nsc $xc $sw $wtop
+        mcon_pad $xc [expr {$sw + 0.145}]
+        mcon_pad $xc $row(rail)
+        wire m1 $xc $row(rail) $xc [expr {$sw + 0.145}] 0.13
+    }
 
     # x and y trade levels: x through m1, y through m3
     drop x.l [expr {$xc - 0.3}] $trk(x.r)
@@ -393,7 +401,7 @@ proc chopper_cell {cell wn wp l nax nay pax pay} {
     save $cell
 }
 
-chopper_cell chopper     $sw_wn  $sw_wp  $sw_l  sn cn sb cb
+chopper_cell chopper     $sw_wn  $sw_wp  $sw_l  sn cn sb cb $sw_lvt
 chopper_cell chopper_mbb $mbb_wn $mbb_wp $mbb_l cb sb cn sn
 
 # ============================================================================
@@ -514,12 +522,13 @@ proc input_pair {cell w l} {
 input_pair servo_inpair $pair_w $pair_l
 
 # ============================================================================
-# Amplifier rows
+# Rows, trunks and passives
 # ============================================================================
 # A row is one or more diffusion islands on a common baseline.  Each source
 # or drain contact rises in m1 to its net's m2 track above the row, or on
 # to the tap rail beyond the tracks; each gate head falls to its net's
-# track below.  m3 trunks join the tracks of different rows.
+# track below.  m3 trunks join the tracks of different rows, and m4 is kept
+# for the spines, the supplies and the capacitor plates.
 
 # tracks above for diffusion nets, then the rail; tracks below for gates
 proc row {name rail y w above below} {
@@ -721,12 +730,14 @@ put chopper_mbb  xchopload $x_load $y_mbb
 # ----------------------------------------------------------------------------
 # NMOS sinks and cascodes
 # ----------------------------------------------------------------------------
-# sinks on cmctl, L 4 um, with the common-mode diode and dump sinks
+# sinks MNsinka and MNsinkb on cmctl, 4 x 8 um each in ABBA, L 4 um, with
+# MNcmdump and MNcmctl at the ends
 row r4 vss 144 8 {cmy da db cmx} {cmdump cmctl}
 set e4 [strip r4 n $x_row 8 4 {cmy cmdump vss cmctl da cmctl vss cmctl db cmctl vss cmctl db cmctl vss
     cmctl da cmctl vss cmctl cmx}]
 
-# cascodes on vbnc, L 2 um, with the cascode replica diode
+# on vbnc, L 2 um, 8 um fingers: MNdumpcas (3), MNcasn and MNcasp (4 each,
+# ABBA), MNcmcas (3) and the replica diode MNcasrep (2)
 row r3 vss 160 8 {cmy ncn s1n s1p ncp cmdump cmctl cmx vbnx vbnc} {vbnc}
 set e3 [strip r3 n $x_row 8 2 {cmy vbnc cmdump vbnc cmy vbnc cmdump | ncn vbnc s1n vbnc ncn |
     ncp vbnc s1p vbnc ncp vbnc s1p vbnc ncp | ncn vbnc s1n vbnc ncn | cmctl vbnc cmx vbnc cmctl vbnc cmx |
@@ -738,18 +749,20 @@ ring psd [expr {$x_row - 1.3}] 141.5 [expr {$e + 1.3}] 175.9
 # ----------------------------------------------------------------------------
 # PMOS cascodes and mirrors, one well on vdd
 # ----------------------------------------------------------------------------
-# cascodes on vbpc, L 2 um, and their reference diode
+# MPcasref diode, then MPcasn and MPcasp on vbpc, 4 x 8 um each in ABBA, L 2 um
 row r2 vdd 179 8 {pcn s1n s1p pcp vbpc} {vbpc}
 set e [strip r2 p $x_row 1 2 {vdd vbpc vbpc}]
 strip r2 p [expr {$e + 2}] 8 2 {pcn vbpc s1n vbpc pcn | pcp vbpc s1p vbpc pcp vbpc s1p vbpc pcp |
     pcn vbpc s1n vbpc pcn}
 
-# mirrors on ib, L 2 um: output devices and loads
+# mirrors on ib, L 2 um, 5 um fingers: MPoutp (6), MPloada and MPloadb (2 each)
+# and MPoutn (6), mirror-symmetric, a dummy at each end
 row r1b vdd 193 5 {ao_p pla plb ao_n} {ib}
 set e [strip r1b p $x_row 5 2 {vdd vdd vdd ib ao_p ib vdd ib ao_p ib vdd ib ao_p ib vdd ib pla ib vdd
     ib plb ib vdd ib ao_n ib vdd ib ao_n ib vdd ib ao_n ib vdd vdd vdd}]
 
-# mirrors on ib: bias diode, tail and the bias branches
+# mirrors on ib: MPcmtail (3), MPcasbias (2), the MPbias diode (4), MPtail (8)
+# and MPcasrep (1)
 row r1 vdd 204 5 {cmtail vbnm ib tail vbnc} {ib}
 strip r1 p $x_row 5 2 {cmtail ib vdd ib cmtail ib vdd ib vbnm ib vdd ib ib ib vdd ib ib ib vdd
     ib tail ib vdd ib tail ib vdd ib tail ib vdd ib tail ib vdd ib vbnc}
@@ -760,6 +773,8 @@ rect nwell [expr {$x_row - 1.7}] 176.8 [expr {$e + 1.7}] 214.1
 # ----------------------------------------------------------------------------
 # Output devices and the cascode reference sinks
 # ----------------------------------------------------------------------------
+# MNoutn and MNoutp, 4 x 5 um each in ABBA, L 1 um, a dummy at each end;
+# MNcasref and the MNcasbias diode, 1 um, L 4 um
 row r5 vss 218 5 {ao_n ao_p vbpc vbnm} {s1n s1p vbnm}
 set e [strip r5 n $x_row 5 1 {vss vss vss s1n ao_n s1n vss s1p ao_p s1p vss s1p ao_p s1p vss s1n ao_n s1n vss vss vss}]
 set e [strip r5 n [expr {$e + 2}] 1 4 {vbpc vbnm vss vbnm vbnm}]
@@ -769,6 +784,7 @@ ring psd [expr {$x_row - 1.3}] 215.2 [expr {$e + 1.3}] 227.2
 # ----------------------------------------------------------------------------
 # Common-mode pair, low Vt, in its own well on cmtail
 # ----------------------------------------------------------------------------
+# MPcma and MPcmb, 2 x 3 um each in ABBA, L 1 um
 set x_cm [expr {$x_row + 40}]
 row cm cmtail 104 3 {cmctl cmdump} {cm vref}
 set e [strip cm plvt $x_cm 3 1 {cmctl cm cmtail vref cmdump vref cmtail cm cmctl}]
