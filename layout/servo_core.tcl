@@ -711,7 +711,7 @@ set x_load  -106                        ;# quad between the loads and the PMOS c
 set y_band  [expr {$y0 - 11.95}]
 set y_pair  [expr {$y0 - 7.0}]
 set y_mbb   [expr {$y_pair + 12.95 - 13.53}]
-set y_chop  116.8
+set y_chop  114.0
 set x_ina   -45.9                       ;# spines, m4
 set x_inb   -26.5
 set x_intp  -23
