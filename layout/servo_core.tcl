@@ -563,8 +563,7 @@ proc rail {name tap x1 x2} {
 # "|" for a gate net ends an island.  A gate on the rail is a dummy, tied
 # to the contact before it.  Returns the east end.
 proc strip {name kind x w l seq} {
-    global ends
-    global rowdef trk
+    global rowdef trk ends
     lassign $rowdef($name) y rail
     set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
     set dc   [expr {$kind eq "n" ? "ndc" : "pdc"}]
@@ -662,7 +661,8 @@ proc tie {track} {
     lappend span($track) $pinx($track)
 }
 
-# MIM capacitor drawn whole: top plate on m4, bottom plate on m3
+# MIM capacitor painted whole, because the kit's generator stops at 30 um
+# and the Miller capacitors are 47.8 um square: top plate on m4, bottom on m3
 proc mim {x y side} {
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + $side + 0.2}] [expr {$y + $side + 0.2}]
     rect mimcap $x $y [expr {$x + $side}] [expr {$y + $side}]
@@ -670,8 +670,9 @@ proc mim {x y side} {
     rect m4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x + $side - 0.195}] [expr {$y + $side - 0.195}]
 }
 
-# res_high_po segments of length l in series, west to east; returns the
-# m1 heads at the two ends as {x y} pairs
+# res_high_po segments of length l in series, joined in m1 at alternate
+# ends; 0.83 um is the generator's segment pitch, and the heads sit 1.08 um
+# inside its bottom and top.  Returns the two free heads as {x y} pairs.
 proc poly_res {name x y l n} {
     at $x $y $x $y
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w 0.35 l $l nx $n snake 0 guard 0
