@@ -733,19 +733,19 @@ put chopper_mbb  xchopload $x_load $y_mbb
 # ----------------------------------------------------------------------------
 # sinks MNsinka and MNsinkb on cmctl, 4 x 8 um each in ABBA, L 4 um, with
 # MNcmdump and MNcmctl at the ends
-row r4 vss 144 8 {cmy da db cmx} {cmdump cmctl}
+row r4 vss 136 8 {cmy da db cmx} {cmdump cmctl}
 set e4 [strip r4 n $x_row 8 4 {cmy cmdump vss cmctl da cmctl vss cmctl db cmctl vss cmctl db cmctl vss
     cmctl da cmctl vss cmctl cmx}]
 
-# on vbnc, L 2 um, 8 um fingers: MNdumpcas (3), MNcasn and MNcasp (4 each,
+# on vbnc, L 2 um, 16 um fingers: MNdumpcas (3), MNcasn and MNcasp (4 each,
 # ABBA), MNcmcas (3) and the replica diode MNcasrep (2)
-row r3 vss 160 8 {cmy ncn s1n s1p ncp cmdump cmctl cmx vbnx vbnc} {vbnc}
-set e3 [strip r3 n $x_row 8 2 {cmy vbnc cmdump vbnc cmy vbnc cmdump | ncn vbnc s1n vbnc ncn |
+row r3 vss 152 16 {cmy ncn s1n s1p ncp cmdump cmctl cmx vbnx vbnc} {vbnc}
+set e3 [strip r3 n $x_row 16 2 {cmy vbnc cmdump vbnc cmy vbnc cmdump | ncn vbnc s1n vbnc ncn |
     ncp vbnc s1p vbnc ncp vbnc s1p vbnc ncp | ncn vbnc s1n vbnc ncn | cmctl vbnc cmx vbnc cmctl vbnc cmx |
     vbnx vbnc vbnc vbnc vbnx}]
 set e [expr {max($e3, $e4)}]
 foreach r {r4 r3} { rail $r psd [expr {$x_row - 0.5}] [expr {$e + 0.5}] }
-ring psd [expr {$x_row - 1.3}] 141.5 [expr {$e + 1.3}] 175.9
+ring psd [expr {$x_row - 1.3}] 133.5 [expr {$e + 1.3}] 175.9
 
 # ----------------------------------------------------------------------------
 # PMOS cascodes and mirrors, one well on vdd
