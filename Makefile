@@ -30,7 +30,7 @@ $(VENV)/ready: requirements.txt
 # ----------------------------------------------------------------------------
 # Schematic netlists
 # ----------------------------------------------------------------------------
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/fixture/bias.spice
 
 # xschem exits 1 without a netlist where HOME has no .xschem folder
 build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc
@@ -40,6 +40,12 @@ build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc
 	@! grep -n 'FLOATING' $@ || (rm -f $@; exit 1)
 
 build/netlist/servo_core.spice: cells/chopper.sch cells/chopper.sym cells/chopper_mbb.sch cells/chopper_mbb.sym
+
+# the bias cell as a subcircuit, for a layout's bench that takes it as a fixture
+build/netlist/fixture/bias.spice: cells/bias.sch cells/bias.sym xschemrc
+	@mkdir -p build/netlist/fixture $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set top_is_subckt 1' -o build/netlist/fixture $<
+	@grep -q '^\.subckt bias\b' $@ || (echo "no subcircuit bias in $@"; rm -f $@; exit 1)
 
 # ----------------------------------------------------------------------------
 # Logic for co-simulation
