@@ -719,7 +719,6 @@ set x_intp  -23
 set x_intn  -20
 set x_row   -170                        ;# west end of the rows
 set x_ch    [expr {$x_row - 1.5}]       ;# west channel, m3 at 0.8 um pitch going west
-set y_cc    230.5                       ;# Miller capacitors
 set x_gap   -111                        ;# between them: the Rz pair
 
 put servo_cint   xcint     0       0
@@ -731,56 +730,68 @@ put chopper_mbb  xchopload $x_load $y_mbb
 # ----------------------------------------------------------------------------
 # NMOS sinks and cascodes
 # ----------------------------------------------------------------------------
+# Each row's baseline follows the rail of the row below, with room for the
+# gate tracks and the rings between them.
+
 # sinks MNsinka and MNsinkb on cmctl, 4 x 8 um each in ABBA, L 4 um, with
 # MNcmdump and MNcmctl at the ends
-row r4 vss 136 8 {cmy da db cmx} {cmdump cmctl}
+set y4 136
+row r4 vss $y4 8 {cmy da db cmx} {cmdump cmctl}
 set e4 [strip r4 n $x_row 8 4 {cmy cmdump vss cmctl da cmctl vss cmctl db cmctl vss cmctl db cmctl vss
     cmctl da cmctl vss cmctl cmx}]
 
 # on vbnc, L 2 um, 16 um fingers: MNdumpcas (3), MNcasn and MNcasp (4 each,
-# ABBA), MNcmcas (3) and the replica diode MNcasrep (2)
-row r3 vss 152 16 {cmy ncn s1n s1p ncp cmdump cmctl cmx vbnx vbnc} {vbnc}
+# ABBA), MNcmcas (3) and the replica diode MNcasrep (1)
+row r3 vss [expr {$trk(r4.rail) + 4.8}] 16 {cmy ncn s1n s1p ncp cmdump cmctl cmx vbnx vbnc} {vbnc}
 set e3 [strip r3 n $x_row 16 2 {cmy vbnc cmdump vbnc cmy vbnc cmdump | ncn vbnc s1n vbnc ncn |
     ncp vbnc s1p vbnc ncp vbnc s1p vbnc ncp | ncn vbnc s1n vbnc ncn | cmctl vbnc cmx vbnc cmctl vbnc cmx |
-    vbnx vbnc vbnc vbnc vbnx}]
+    vbnx vbnc vbnc}]
 set e [expr {max($e3, $e4)}]
 foreach r {r4 r3} { rail $r psd [expr {$x_row - 0.5}] [expr {$e + 0.5}] }
-ring psd [expr {$x_row - 1.3}] 133.5 [expr {$e + 1.3}] 175.9
+ring psd [expr {$x_row - 1.3}] [expr {$y4 - 2.5}] [expr {$e + 1.3}] [expr {$trk(r3.rail) + 1.1}]
 
 # ----------------------------------------------------------------------------
 # PMOS cascodes and mirrors, one well on vdd
 # ----------------------------------------------------------------------------
-# MPcasref diode, then MPcasn and MPcasp on vbpc, 4 x 8 um each in ABBA, L 2 um
-row r2 vdd 179 8 {pcn s1n s1p pcp vbpc} {vbpc}
+# the MPcasref diode; MPcasn and MPcasp on vbpc, 4 x 8 um each in ABBA, L 2 um;
+# MPdiv (4 x 5 um) and MPcasrep (2.5 um) on ib
+set y2 [expr {$trk(r3.rail) + 4.8}]
+row r2 vdd $y2 8 {pcn s1n s1p pcp vbpc vbnd vbnc} {vbpc ib}
 set e [strip r2 p $x_row 1 2 {vdd vbpc vbpc}]
-strip r2 p [expr {$e + 2}] 8 2 {pcn vbpc s1n vbpc pcn | pcp vbpc s1p vbpc pcp vbpc s1p vbpc pcp |
-    pcn vbpc s1n vbpc pcn}
+set e [strip r2 p [expr {$e + 2}] 8 2 {pcn vbpc s1n vbpc pcn | pcp vbpc s1p vbpc pcp vbpc s1p vbpc pcp |
+    pcn vbpc s1n vbpc pcn}]
+set e [strip r2 p [expr {$e + 2}] 5 2 {vdd ib vbnd ib vdd ib vbnd ib vdd}]
+set e2 [strip r2 p [expr {$e + 1}] 2.5 2 {vdd ib vbnc}]
 
 # mirrors on ib, L 2 um, 5 um fingers: MPoutp (6), MPloada and MPloadb (2 each)
 # and MPoutn (6), mirror-symmetric, a dummy at each end
-row r1b vdd 193 5 {ao_p pla plb ao_n} {ib}
+row r1b vdd [expr {$trk(r2.rail) + 2.2}] 5 {ao_p pla plb ao_n} {ib}
 set e [strip r1b p $x_row 5 2 {vdd vdd vdd ib ao_p ib vdd ib ao_p ib vdd ib ao_p ib vdd ib pla ib vdd
     ib plb ib vdd ib ao_n ib vdd ib ao_n ib vdd ib ao_n ib vdd vdd vdd}]
 
-# mirrors on ib: MPcmtail (3), MPcasbias (2), the MPbias diode (4), MPtail (8)
-# and MPcasrep (1)
-row r1 vdd 204 5 {cmtail vbnm ib tail vbnc} {ib}
+# mirrors on ib: MPcmtail (3), MPcasbias (2), the MPbias diode (4) and MPtail (8)
+row r1 vdd [expr {$trk(r1b.rail) + 2.8}] 5 {cmtail vbnm ib tail} {ib}
 strip r1 p $x_row 5 2 {cmtail ib vdd ib cmtail ib vdd ib vbnm ib vdd ib ib ib vdd ib ib ib vdd
-    ib tail ib vdd ib tail ib vdd ib tail ib vdd ib tail ib vdd ib vbnc}
+    ib tail ib vdd ib tail ib vdd ib tail ib vdd ib tail ib vdd}
+set e [expr {max($e, $e2)}]
 foreach r {r2 r1b r1} { rail $r nsd [expr {$x_row - 0.5}] [expr {$e + 0.5}] }
-ring nsd [expr {$x_row - 1.3}] 177.2 [expr {$e + 1.3}] 213.7
-rect nwell [expr {$x_row - 1.7}] 176.8 [expr {$e + 1.7}] 214.1
+ring nsd [expr {$x_row - 1.3}] [expr {$y2 - 2.4}] [expr {$e + 1.3}] [expr {$trk(r1.rail) + 0.9}]
+rect nwell [expr {$x_row - 1.7}] [expr {$y2 - 2.8}] [expr {$e + 1.7}] [expr {$trk(r1.rail) + 1.3}]
 
 # ----------------------------------------------------------------------------
-# Output devices and the cascode reference sinks
+# Output devices, their replica and the cascode reference sinks
 # ----------------------------------------------------------------------------
 # MNoutn and MNoutp, 4 x 5 um each in ABBA, L 1 um, a dummy at each end;
-# MNcasref and the MNcasbias diode, 1 um, L 4 um
-row r5 vss 218 5 {ao_n ao_p vbpc vbnm} {s1n s1p vbnm}
+# the MNoutrep diode beside them, 2 x 4.5 um; MNcasref and the MNcasbias
+# diode, 1 um, L 4 um
+set y5 [expr {$trk(r1.rail) + 5.8}]
+row r5 vss $y5 5 {ao_n ao_p vbpc vbnm vbnd} {s1n s1p vbnm vbnd}
 set e [strip r5 n $x_row 5 1 {vss vss vss s1n ao_n s1n vss s1p ao_p s1p vss s1p ao_p s1p vss s1n ao_n s1n vss vss vss}]
+set e [strip r5 n [expr {$e + 1}] 4.5 1 {vss vbnd vbnd vbnd vss}]
 set e [strip r5 n [expr {$e + 2}] 1 4 {vbpc vbnm vss vbnm vbnm}]
 rail r5 psd [expr {$x_row - 0.5}] [expr {$e + 0.5}]
-ring psd [expr {$x_row - 1.3}] 215.2 [expr {$e + 1.3}] 227.2
+ring psd [expr {$x_row - 1.3}] [expr {$y5 - 3.4}] [expr {$e + 1.3}] [expr {$trk(r5.rail) + 1.0}]
+set y_cc [expr {$trk(r5.rail) + 4.3}]
 
 # ----------------------------------------------------------------------------
 # Common-mode pair, low Vt, in its own well on cmtail
@@ -793,6 +804,16 @@ rail cm nsd [expr {$x_cm - 0.5}] [expr {$e + 0.5}]
 ring nsd [expr {$x_cm - 1.6}] 101.6 [expr {$e + 1.1}] 109.8
 rect nwell [expr {$x_cm - 2.0}] 101.2 [expr {$e + 1.5}] 110.2
 ring psd [expr {$x_cm - 3.4}] 99.8 [expr {$e + 2.9}] 111.6
+
+# ----------------------------------------------------------------------------
+# Decoupling of vbnc
+# ----------------------------------------------------------------------------
+# MNcasdec, 2 x 10 um, L 10 um, a MOS capacitor to vss; its rail joins the
+# quads' vss line on m4
+row dec vss 101 10 {} {vbnc}
+set e [strip dec n -118 10 10 {vss vbnc vss vbnc vss}]
+rail dec psd -118.5 [expr {$e + 0.5}]
+stack -118.3 $trk(dec.rail) 1 4
 
 # ----------------------------------------------------------------------------
 # Park switches and the servo_off inverter
@@ -832,14 +853,16 @@ rect nwell -43.3 100.0 [expr {$e + 1.2}] [expr {$trk(spn.rail) + 0.45}]
 mim [expr {$x_gap - 3.5 - 47.8}] $y_cc 47.8
 mim [expr {$x_gap + 3.5}] $y_cc 47.8
 foreach name {rzp rzn} x [list [expr {$x_gap - 0.9}] [expr {$x_gap + 0.9}]] {
-    poly_res $name [expr {$x - 0.175}] 219 2.5 1
+    poly_res $name [expr {$x - 0.175}] [expr {$y5 + 1}] 2.5 1
 }
 
-# common-mode sense network, cm in the middle, and the replica resistor
+# common-mode sense network, cm in the middle; the cascode bias divider,
+# Rdivt (10 x 8 um) over Rdivb (9 x 8 um) on one strip, tapped at vbnx
 lassign [poly_res rcmp  $x_row               62 25 12] rcmp_a rcmp_b
 lassign [poly_res rcmn  [expr {$x_row + 12}] 62 25 12] rcmn_a rcmn_b
-lassign [poly_res rcasx [expr {$x_row + 24}] 62 25 4]  rcasx_a rcasx_b
-set x_ccm [expr {$x_row + 32}]
+lassign [poly_res rdiv  [expr {$x_row + 24}] 62 8 19]  rdiv_a rdiv_b
+set rdiv_x [expr {$x_row + 24 + 0.175 + 9 * 0.83 + 0.415}]
+set x_ccm [expr {$x_row + 44}]
 mim $x_ccm 80 12
 mim [expr {$x_ccm + 16}] 80 12
 
@@ -866,6 +889,7 @@ foreach t {xpair.tail xpair.db xchopsink.a xchopsink.x xchopsink.y
 set trk(vref.w)    96.4
 set trk(off.w)     97.0
 set trk(bot.vss)   60.2
+set trk(bot.vbnd)  57.8
 set trk(bot.vbnx)  60.8
 set trk(bot.intn)  58.4
 set trk(bot.intp)  59.0
@@ -883,11 +907,12 @@ foreach tracks {
     {r3.cmdump r4.cmdump.g cm.cmdump}
     {r3.cmctl r4.cmctl.g cm.cmctl}
     {r3.vbnx bot.vbnx}
-    {r1.vbnc r3.vbnc r3.vbnc.g}
+    {r2.vbnd r5.vbnd r5.vbnd.g bot.vbnd}
+    {r2.vbnc r3.vbnc r3.vbnc.g dec.vbnc.g}
     {r2.vbpc r2.vbpc.g r5.vbpc}
     {r1.vbnm r5.vbnm r5.vbnm.g}
     {r1.cmtail cm.cmtail}
-    {r1.ib r1.ib.g r1b.ib.g}
+    {r1.ib r1.ib.g r1b.ib.g r2.ib.g}
     {cm.vref.g vref.w}
 } {
     trunk [expr {$x_ch - 0.8 * $k}] {*}$tracks
@@ -924,16 +949,18 @@ trunk $x_aon r1b.ao_n r5.ao_n
 foreach x [list $x_aop $x_aon] { wire m3 $x $trk(r5.ao_n) $x [expr {$y_cc + 0.5}] 0.15 }
 
 # Rz: s1 at the foot, z up to the top plate
+set y_rz1 [expr {$y5 + 2.08}]
+set y_rz2 [expr {$y5 + 6.58}]
 foreach x [list $x_s1p $x_s1n] side {-1 1} {
-    wire m3 $x $trk(r5.s1p.g) $x 220.08 0.15
-    stack $x 220.08 1 3
-    stack $x 224.58 1 4
-    wire m4 $x 224.58 $x [expr {$y_cc + 1}] 0.3
+    wire m3 $x $trk(r5.s1p.g) $x $y_rz1 0.15
+    stack $x $y_rz1 1 3
+    stack $x $y_rz2 1 4
+    wire m4 $x $y_rz2 $x [expr {$y_cc + 1}] 0.3
     wire m4 $x [expr {$y_cc + 1}] [expr {$x_gap + $side * 3.8}] [expr {$y_cc + 1}] 0.3
 }
 
 # Rlink: one square of m1 from each output to its integrator node
-foreach {x y net} [list $x_aop 228.6 intp  $x_aon 227.6 intn] {
+foreach {x y net} [list $x_aop [expr {$trk(r5.rail) + 2.4}] intp  $x_aon [expr {$trk(r5.rail) + 1.4}] intn] {
     stack $x $y 1 3
     wire m1 $x $y [expr {$x + 2.6}] $y 0.5
     at [expr {$x + 0.8}] [expr {$y - 0.5}] [expr {$x + 1.8}] [expr {$y + 0.5}]
@@ -946,9 +973,13 @@ foreach {x y net} [list $x_aop 228.6 intp  $x_aon 227.6 intn] {
 # common-mode network: resistor heads drop to the lines under them, bottom
 # plates reach down to theirs, and the top plates join the cm trunk on m4
 foreach {net at} [list bot.intp $rcmp_a  bot.cm $rcmp_b  bot.cm $rcmn_a  bot.intn $rcmn_b \
-                       bot.vbnx $rcasx_a  bot.vss $rcasx_b] {
+                       bot.vbnd $rdiv_a] {
     drop $net {*}$at
 }
+drop bot.vbnx $rdiv_x [expr {62 + 0.28}]
+lassign $rdiv_b x y
+wire m1 $x $y [expr {$x + 0.7}] $y 0.2
+drop bot.vss [expr {$x + 0.7}] $y
 foreach {x net} [list [expr {$x_ccm + 6}] bot.intp  [expr {$x_ccm + 22}] bot.intn] {
     wire m3 $x 79.9 $x $trk($net) 0.15
     via via2 [expr {$x - 0.14}] [expr {$trk($net) - 0.14}] [expr {$x + 0.14}] [expr {$trk($net) + 0.14}]
@@ -1021,6 +1052,7 @@ wire m4 $x_vdd $y_qdd $pinx(xchopsink.vdd) $y_qdd 0.3
 foreach {x y lo} [list $x_vss $y_qss 3  [expr {$pinx(xchopload.vss) + 2.5}] $y_qss 1 \
                        [expr {$pinx(xchopsink.vss) + 2.5}] $y_qss 1  $pinx(xpair.vss) $y_qss 1] { stack $x $y $lo 4 }
 wire m4 $x_vss $y_qss $pinx(xpair.vss) $y_qss 0.3
+wire m4 -118.3 $trk(dec.rail) -118.3 $y_qss 0.3
 
 # switch rows; the input quad takes its supplies from the lower rows
 foreach {r x} [list spp $x_vdd  snp $x_vss  spn $x_vdd  snn $x_vss] {
