@@ -16,9 +16,9 @@ set rows      8
 
 # input chopper switches; the amplifier repair may still resize them
 set sw_wn     0.42      ;# minimum, for the least injected charge
-set sw_wp     0         ;# no pfet halves: at the 0.7 V common mode they barely conduct
+set sw_wp     0.42      ;# pfet half of each gate, the same size; 0 leaves it out
 set sw_l      0.15
-set sw_lvt    1         ;# low-Vt nfets conduct at 0.7 V at ss_cold
+set sw_lvt    1         ;# low-Vt nfet halves conduct at 0.7 V at ss_cold
 # output quad switches
 set mbb_wn    1.0       ;# low drop at the folding current
 set mbb_wp    2.0       ;# pfet half of each gate
@@ -348,6 +348,13 @@ proc chopper_cell {cell wn wp l nax nay pax pay {lvt 0}} {
         }
     }
 
+    # Every phase line runs the full width of the switch row.  A line that
+    # stopped at its last gate would pass under one side's x contact and not
+    # its y contact, and couple the phase into x and y unequally.
+    foreach net {sn cn sb cb} {
+        lappend span($net) [expr {$xn + 0.145}] [expr {2 * $xc - $xn - 0.145}]
+    }
+
     # switch pfet well, tapped down to the driver rail
     if {$wp > 0} {
         set wtop [expr {$sw + $wp}]
@@ -391,6 +398,12 @@ proc chopper_cell {cell wn wp l nax nay pax pay {lvt 0}} {
     foreach t {a x.l y.l} { lappend span($t) $ex1 }
     lappend span(b) $ex2
     tracks
+
+    # phase names for extraction
+    foreach net {sn cn sb cb} {
+        at [lindex $span($net) 0] $trk($net) [lindex $span($net) 0] $trk($net)
+        label $net c m2
+    }
     foreach {name t x1} [list a a $ex1  x x.l $ex1  y y.l $ex1  b b [expr {$ex2 - 0.54}]] {
         pin $name m2 [expr {$x1 - 0.18}] [expr {$trk($t) - 0.18}] [expr {$x1 + 0.36}] [expr {$trk($t) + 0.18}]
     }
