@@ -4,6 +4,7 @@
 CELLS   := bias input_stage output_stage servo_core
 XSCHEM  := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 CONFIG  := signoff/aros.toml
+CONFIGS := $(CONFIG) signoff/servo_core.toml
 
 # Every Python step, the benches' post scripts too, runs in the project's venv
 BASE_PYTHON ?= /usr/bin/python3
@@ -87,12 +88,12 @@ layout-png: layout
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
-test: all
+test: all layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-signoff: all
-	signoff run $(CONFIG)
+signoff: all layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 channel: all
 	signoff sim $(CONFIG) channel --corner tt
