@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------------
-# Makefile  AROS netlists, logic, tests and sign-off
+# Makefile  AROS netlists, logic, layout, tests and sign-off
 # ----------------------------------------------------------------------------
 CELLS   := bias input_stage output_stage servo_core
 XSCHEM  := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 CONFIG  := signoff/aros.toml
+CONFIGS := $(CONFIG) signoff/servo_core.toml
 
 # Every Python step, the benches' post scripts too, runs in the project's venv
 BASE_PYTHON ?= /usr/bin/python3
@@ -13,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic venv test signoff channel budget clean equivalence release
+.PHONY: all netlists logic venv test signoff channel budget layout layout-png clean equivalence release
 
 all: venv netlists logic
 
@@ -30,7 +31,7 @@ $(VENV)/ready: requirements.txt
 # ----------------------------------------------------------------------------
 # Schematic netlists
 # ----------------------------------------------------------------------------
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/fixture/bias.spice
 
 # xschem exits 1 without a netlist where HOME has no .xschem folder
 build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc
@@ -40,6 +41,12 @@ build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc
 	@! grep -n 'FLOATING' $@ || (rm -f $@; exit 1)
 
 build/netlist/servo_core.spice: cells/chopper.sch cells/chopper.sym cells/chopper_mbb.sch cells/chopper_mbb.sym
+
+# the bias cell as a subcircuit, for a layout's bench that takes it as a fixture
+build/netlist/fixture/bias.spice: cells/bias.sch cells/bias.sym xschemrc
+	@mkdir -p build/netlist/fixture $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set top_is_subckt 1' -o build/netlist/fixture $<
+	@grep -q '^\.subckt bias\b' $@ || (echo "no subcircuit bias in $@"; rm -f $@; exit 1)
 
 # ----------------------------------------------------------------------------
 # Logic for co-simulation
@@ -51,14 +58,42 @@ build/rtl/chop_clock.vvp: rtl/chop_clock.sv
 	iverilog -g2012 -o $@ -s chop_clock $<
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
+
+# netgen cannot take a subcircuit from the xschem netlist, whose top level
+# instances them ahead of their definitions, so each quad is cut out first
+layout: build/netlist/servo_core.spice layout/servo_core.tcl
+	@mkdir -p build
+	$(MAGIC) layout/servo_core.tcl > build/layout.log 2>&1
+	@cat build/layout/drc.txt
+	@awk 'NF == 2 && $$2 != 0 { bad = 1 } END { exit bad }' build/layout/drc.txt
+	@for cell in chopper chopper_mbb; do \
+	    sed -n "/^\.subckt $$cell /,/^\.ends/p" $< > build/layout/$$cell.schematic.spice; \
+	    netgen -batch lvs "build/layout/$$cell.spice $$cell" \
+	        "build/layout/$$cell.schematic.spice $$cell" $(NETGEN_SETUP) \
+	        build/layout/$$cell.lvs > build/layout/$$cell.netgen.log 2>&1; \
+	    grep -q 'Circuits match uniquely' build/layout/$$cell.lvs \
+	        || { echo "$$cell: layout does not match its schematic"; exit 1; }; \
+	    echo "$$cell: LVS match"; \
+	done
+
+# datasheet picture, committed
+layout-png: layout
+	klayout -zz -rd gds=build/layout/servo_core.gds -rd png=doc/servo_core_layout.png \
+	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/servo_core_png.py
+
+# ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
-test: all
+test: all layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-signoff: all
-	signoff run $(CONFIG)
+signoff: all layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 channel: all
 	signoff sim $(CONFIG) channel --corner tt
