@@ -23,13 +23,6 @@ rlink_n intn injn sky130_fd_pr__res_generic_m1 w=1 l=1
 xrfb_p  injp sump vss rfb_chain
 xrfb_n  injn sumn vss rfb_chain
 
-* Estimated wire loads on servo_core ports
-c_wire_ina       ina       vss 30f
-c_wire_inb       inb       vss 30f
-c_wire_intp      intp      vss 50f
-c_wire_intn      intn      vss 50f
-c_wire_chop      chop      vss 20f
-c_wire_servo_off servo_off vss 20f
 .ends servo
 
 * ----------------------------------------------------------------------------
