@@ -16,7 +16,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists logic venv test signoff channel budget layout layout-png clean equivalence release
 
-all: venv netlists logic
+all: venv netlists logic layout
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -76,11 +76,11 @@ layout-png: layout
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
-test: all layout
+test: all
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-signoff: all layout
+signoff: all
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 channel: all

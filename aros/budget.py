@@ -88,6 +88,11 @@ class Measured:
     current_limit: float = 3.5e-12
 
 
+# The servo terms on the extracted layout, from the servo_core.toml run of
+# 2026-12-20 (same bench and seeds); the stages stay schematic.
+EXTRACTED = Measured(servo_residual=Spread(3.75e-6, 12.81e-6), input_current=Spread(-0.163e-12, 3.577e-12))
+
+
 def at_current_limit(measured):
     """The measured spreads with the input current at its row's limit.
 
@@ -243,7 +248,7 @@ def swing_table(design):
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
-def report(design=Design(), measured=Measured()):
+def report(design=Design(), measured=Measured(), extracted=EXTRACTED):
     lines = ["Supply current at typical", ""]
     lines += [f"  {name:<24}{value:8.0f} uA" for name, value in current_table(design)]
 
@@ -253,13 +258,15 @@ def report(design=Design(), measured=Measured()):
         lines.append(f"  {name:<24}{gain_text}{out * 1e3:9.2f} mV")
 
     rows, total, linear = measured_offset_table(design, measured)
-    lines += ["", "Output offset from measured spreads, |mean| + 3 sigma", ""]
+    lines += ["", "Output offset from measured spreads, |mean| + 3 sigma, servo on its schematic", ""]
     for name, spread, gain, mean, sigma in rows:
         lines.append(f"  {name:<26}{gain:10.3g}{mean * 1e3:9.2f} mV mean{sigma * 1e3:8.2f} mV sigma")
     _, allotted, _ = measured_offset_table(design, at_current_limit(measured))
     lines += [f"  {'total':<36}{total * 1e3:9.2f} mV against {measured.target * 1e3:.0f} mV",
               f"  {'input current at its limit':<36}{allotted * 1e3:9.2f} mV",
               f"  {'each term at its own 3 sigma':<36}{linear * 1e3:9.2f} mV"]
+    _, drawn, _ = measured_offset_table(design, extracted)
+    lines.append(f"  {'servo on its extracted layout':<36}{drawn * 1e3:9.2f} mV")
 
     sigma = pole_zero_sigma_pct(design)
     lines += ["", "Pole-zero match", "", f"  sigma{sigma:10.3f} %", f"  3 sigma{3 * sigma:8.3f} %"]

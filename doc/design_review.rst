@@ -115,13 +115,13 @@ The channel as first built, with every leaf on transistors, was read as netlists
    * - L3
      - The input chopper pumped a DC current with a sigma of 4.3 pA over 30 samples into each servo input, about 18 mV at the output at 3 sigma.
      - high
-     - INPUT_CHOPPER_FIX
-     - servo_offset bench over 30 samples, row servo_input_current; error budget with the measured spreads.
+     - The input chopper's switches are low-Vt NMOS of 0.42/0.15 um, whose threshold spread is the smaller, with minimum PMOS halves kept so that the quad passes the whole input range and its junction leakage stays balanced hot. In the layout every phase line runs across the whole switch row, so that each phase couples into both input nodes alike. On the schematic this meets the 3.5 pA that the error budget allots; on the extracted layout it does not (5.5 pA), and the rows stay open (AROS design failures, section 32).
+     - servo_offset bench over 30 samples, rows servo_input_current_a and servo_input_current_b (|mean| + 3 sigma at most 3.5 pA); error budget with the measured spreads.
    * - L4
      - The NMOS cascodes of the servo amplifier had 17 to 23 mV above vdsat at ff_hot, because their gate bias came from a diode deep in strong inversion, and the suppression fell from 82 dB at tt to 61 dB at ff_hot.
      - medium
-     - CASCODE_FIX
-     - offset bench at every corner, row suppression_corners (at least 70 dB).
+     - The cascode gate bias vbnc is now one cascode Vgs above a fixed share of a second-stage replica's Vgs (a resistor divider on the replica, and a cascode diode above it), so the cascodes' drains and their headroom follow the second stage's input over temperature. The cascodes run at lower density (64/2 um, four fingers), and vbnc has a 1.7 pF gate capacitor.
+     - offset bench at every corner, row offset_suppression_corners (at least 70 dB).
    * - L5
      - A2's open-loop gain was too low for its noise gain of 70. Its closed-loop gain at 200 Hz was 3.8 to 6.4 % below R4/R2, and the midband channel gain was 263 V/V against 276.
      - medium

@@ -162,3 +162,14 @@ The first supply rejection bench read v(vdd) before its first operating point an
 =============================================
 
 A 10/2 um second stage in the servo amplifier raised the cascode room by 64 to 90 mV but cost second-stage gain (0.271 mV of output shift for the test offset against 0.214 mV at tt), so it was reverted. Cascodes at L = 3 um lifted the suppression at tt to 84.2 dB but at ff_hot only to 77.9 dB, a gap of 6.3 dB, so they were not taken either.
+
+32. Input current on the extracted layout
+=========================================
+
+The input current rows hold |mean| + 3 sigma of the DC current into each servo input at 3.5 pA, the value that the error budget allots. Three designs were run, each over the same 30 fixed-seed samples at tt:
+
+- Minimum nfet_01v8 and pfet_01v8 halves (first cut): sigma 4.3 pA on the schematic.
+- Low-Vt NMOS halves alone: sigma 0.85 pA and |mean| + 3 sigma 2.6 pA on the schematic. It was not taken, because the specification calls for CMOS quads, and without the PMOS halves 29 pA of NMOS junction leakage flows into each input at 125 C.
+- Low-Vt NMOS with minimum PMOS halves: sigma 1.0 pA and |mean| + 3 sigma 3.05 pA on the schematic (`signoff sim` of 2026-12-20). On the first extracted layout the inputs took 16 to 18 pA of mean current, because the sb and cb phase lines stopped at their last PMOS gate and coupled unequally into gp and gn (0.077 against 0.022 fF). With every phase line run across the whole switch row the mean is -0.16 pA, but the sigma is 1.79 pA, so |mean| + 3 sigma is 5.5 pA (servo_core.toml run of 2026-12-20, extracted layout). Rerunning the three worst samples at reltol = 1e-5 moved them by less than 0.1 pA, so the spread is the circuit's and not the solver's.
+
+The rows stay open at their limit with these figures. The extracted sigma may be set by the phase edges, which the wiring slows (entry 27 shows that the sensitivity to the switch thresholds depends on the edge rate). That was not run, and a stronger last stage in each phase driver is the next attempt.
