@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic venv test signoff channel budget layout layout-png clean equivalence release
+.PHONY: all netlists logic venv test signoff channel budget layout layout-png clean equivalence release crossed
 
 all: venv netlists logic layout
 
@@ -89,6 +89,15 @@ channel: all
 # Settling after servo_off is released, at each corner
 release: all
 	status=0; for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) release --corner $$corner || status=1; done; exit $$status
+
+# Crossed corners, outside CI: the shortest bench of each block once at the
+# crossings that the specification's ranges allow beyond the locked three
+CROSSED_CORNERS := ss_hot,ss_cold_hv,ff_hot_lv,ff_cold,ss_cold_rlow,ff_hot_rhigh,sf_hot,fs_cold
+CROSSED_BENCHES := offset stability startup stage_gain supply_rejection
+JOBS            ?= 6
+
+crossed: all
+	signoff sim crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j $(JOBS) --out build/crossed
 
 budget: venv
 	$(PYTHON) -m aros.budget

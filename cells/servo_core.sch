@@ -399,7 +399,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 460 -740 2 0 {name=Rzp
 W=0.35
-L=2.5
+L=5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -411,7 +411,7 @@ model=res_generic_m1
 mult=1}
 T {15 uA output source} 640 -960 0 0 0.2 0.2 {}
 T {15 uA output sink} 640 -420 0 0 0.2 0.2 {}
-T {zero nulling, about 1/gm} 380 -700 0 0 0.2 0.2 {}
+T {zero past 1/gm, in the left half plane, for phase lead at both crossovers} 380 -700 0 0 0.2 0.2 {}
 T {Miller, sets UGF} 500 -860 0 0 0.2 0.2 {}
 T {loop break link} 670 -740 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -930 0 1 {name=l54 lab=vdd}
@@ -465,7 +465,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 860 -740 2 0 {name=Rzn
 W=0.35
-L=2.5
+L=5
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -173,3 +173,8 @@ The input current rows hold |mean| + 3 sigma of the DC current into each servo i
 - Low-Vt NMOS with minimum PMOS halves: sigma 1.0 pA and |mean| + 3 sigma 3.05 pA on the schematic (`signoff sim` of 2026-12-20). On the first extracted layout the inputs took 16 to 18 pA of mean current, because the sb and cb phase lines stopped at their last PMOS gate and coupled unequally into gp and gn (0.077 against 0.022 fF). With every phase line run across the whole switch row the mean is -0.16 pA, but the sigma is 1.79 pA, so |mean| + 3 sigma is 5.5 pA (servo_core.toml run of 2026-12-20, extracted layout). Rerunning the three worst samples at reltol = 1e-5 moved them by less than 0.1 pA, so the spread is the circuit's and not the solver's.
 
 The rows stay open at their limit with these figures. The extracted sigma may be set by the phase edges, which the wiring slows (entry 27 shows that the sensitivity to the switch thresholds depends on the edge rate). That was not run, and a stronger last stage in each phase driver is the next attempt.
+
+33. Servo common-mode margin on the extracted layout
+====================================================
+
+On the extracted servo_core the servo amplifier's common-mode loop had 53.6 degrees of phase margin at ff_hot (56.3 at tt, 56.6 at ss_cold), and its differential loop 57 to 60 degrees, because the wiring loads the second stage and the CMFB mirror (`signoff sim` stability of 2026-12-20). Copies of the extracted ff_hot run with one value changed gave 58.9 degrees for Miller capacitors of 1.25 times the area, 54.6 for lead capacitors of twice the area, and 62.8 for Rz twice as long, which moves the compensation zero into the left half plane past the second pole. Rz is now 5 um long (it was 2.5 um); it stops there because the intp link runs over its head. The extracted cell then gives 62.9 to 65.8 degrees for the common-mode loop and 69.6 to 72.4 for the differential loop at the three corners.

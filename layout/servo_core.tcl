@@ -866,7 +866,7 @@ rect nwell -43.3 100.0 [expr {$e + 1.2}] [expr {$trk(spn.rail) + 0.45}]
 mim [expr {$x_gap - 3.5 - 47.8}] $y_cc 47.8
 mim [expr {$x_gap + 3.5}] $y_cc 47.8
 foreach name {rzp rzn} x [list [expr {$x_gap - 0.9}] [expr {$x_gap + 0.9}]] {
-    poly_res $name [expr {$x - 0.175}] [expr {$y5 + 1}] 2.5 1
+    poly_res $name [expr {$x - 0.175}] [expr {$y5 + 1}] 5 1
 }
 
 # common-mode sense network, cm in the middle; the cascode bias divider,
@@ -963,7 +963,7 @@ foreach x [list $x_aop $x_aon] { wire m3 $x $trk(r5.ao_n) $x [expr {$y_cc + 0.5}
 
 # Rz: s1 at the foot, z up to the top plate
 set y_rz1 [expr {$y5 + 2.08}]
-set y_rz2 [expr {$y5 + 6.58}]
+set y_rz2 [expr {$y5 + 9.08}]
 foreach x [list $x_s1p $x_s1n] side {-1 1} {
     wire m3 $x $trk(r5.s1p.g) $x $y_rz1 0.15
     stack $x $y_rz1 1 3
