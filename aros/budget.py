@@ -35,6 +35,18 @@ CORNERS = (
     Corner("ff_hot", 1.98, 125.0, "low", "low"),
 )
 
+# Crossings run once outside CI (crossed/crossed.toml)
+CROSSED_CORNERS = (
+    Corner("ss_hot", 1.62, 125.0, "high", "high"),
+    Corner("ss_cold_hv", 1.98, -40.0, "high", "high"),
+    Corner("ff_hot_lv", 1.62, 125.0, "low", "low"),
+    Corner("ff_cold", 1.98, -40.0, "low", "low"),
+    Corner("ss_cold_rlow", 1.62, -40.0, "low", "low"),
+    Corner("ff_hot_rhigh", 1.98, 125.0, "high", "high"),
+    Corner("sf_hot", 1.62, 125.0, "low", "low"),
+    Corner("fs_cold", 1.98, -40.0, "high", "high"),
+)
+
 
 @dataclass(frozen=True)
 class Design:
@@ -103,7 +115,7 @@ def at_current_limit(measured):
 
 
 def named_corner(name):
-    for corner in CORNERS:
+    for corner in CORNERS + CROSSED_CORNERS:
         if corner.name == name:
             return corner
     raise ValueError(f"unknown corner {name!r}")

@@ -83,3 +83,21 @@ def test_measured_budget_meets_its_target_with_the_current_at_its_limit():
     assert total <= measured.target
     assert allotted <= measured.target
     assert budget.at_current_limit(measured).input_current.sigma == pytest.approx(2 * 3.5e-12 / 3)
+
+
+def test_crossed_corners_match_their_configuration():
+    import tomllib
+    from pathlib import Path
+
+    config = tomllib.loads((Path(__file__).parents[1] / "crossed" / "crossed.toml").read_text())
+    drawn = {entry["name"]: entry for entry in config["corner"]}
+    assert set(drawn) == {corner.name for corner in budget.CROSSED_CORNERS}
+    for corner in budget.CROSSED_CORNERS:
+        entry = drawn[corner.name]
+        assert (entry["vdd"], entry["temp"], entry["res"], entry["cap"]) == (corner.vdd, corner.temp, corner.res, corner.cap)
+
+
+def test_unknown_corner_fails():
+    assert budget.named_corner("ff_hot_lv").vdd == 1.62
+    with pytest.raises(ValueError):
+        budget.named_corner("nocorner")
