@@ -109,7 +109,10 @@ def make(folder, *arguments):
     # A make above this one must not hand its job server or flags to the flow
     environment = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     command = ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={folder}", *arguments]
-    done = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True, timeout=TIMEOUT)
+    try:
+        done = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"make {' '.join(arguments)} ran past {TIMEOUT} s") from None
     log = folder / f"flow_{arguments[0] if arguments else 'all'}.log"
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0:

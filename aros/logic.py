@@ -26,17 +26,22 @@ def count(text, name):
     return int(values[0])
 
 
+def call(command, **options):
+    try:
+        return subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT, **options)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{command[0]} ran past {TIMEOUT} s") from None
+
+
 def simulate(folder, top):
     """Compile one testbench with the design and run it; return its output."""
     image = folder / f"{top}.vvp"
     log = folder / f"{top}.log"
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), "-s", top,
-                            str(ROOT / "tb" / f"{top}.sv"), str(DESIGN)],
-                           capture_output=True, text=True, timeout=TIMEOUT)
+    build = call(["iverilog", "-g2012", "-Wall", "-o", str(image), "-s", top, str(ROOT / "tb" / f"{top}.sv"), str(DESIGN)])
     if build.returncode != 0:
         log.write_text(build.stdout + build.stderr)
         raise BenchError(f"{top} does not compile (exit {build.returncode}); see {log}")
-    done = subprocess.run(["vvp", "-n", image.name], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
+    done = call(["vvp", "-n", image.name], cwd=folder)
     log.write_text(build.stdout + build.stderr + done.stdout + done.stderr)
     if done.returncode != 0:
         raise BenchError(f"{top} stopped with exit {done.returncode}; see {log}")

@@ -3,15 +3,6 @@
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-// Counted as unknown or wrong, one per output and check:
-//   in reset, every input unknown, the clock unknown then toggling: both outputs 0
-//   reset released with the clock still: both outputs stay 0
-//   hold[1] = 0 with hold[0] and servo_off_in unknown: chop keeps its sequence
-//   from reset (8 clocks low, 8 high, twice), servo_off 0 at the first edge
-//   reset asserted again from unknown states: both outputs 0
-// Not counted, because Icarus has no defined answer: servo_off from the second
-// edge on (it carries the unknown servo_off_in) and chop under an unknown
-// hold[1], where if (x) takes the else branch.
 module chop_clock_reset_tb;
 
     localparam real PERIOD = 625.0;
@@ -58,6 +49,13 @@ module chop_clock_reset_tb;
         #(PERIOD / 2 - 1) clk = 1'b0;
     endtask
 
+    // Each output that is unknown or wrong at a check counts once. Checked are
+    // both outputs in reset (clock unknown, then toggling), after release with
+    // no clock edge, after a second reset from unknown registers, and chop's
+    // sequence from reset while hold[0] and servo_off_in stay unknown.
+    // servo_off is checked only at the first edge, because later it carries
+    // the unknown servo_off_in. An unknown hold[1] is not tried, because
+    // Icarus takes the else branch of if (x) and hides it.
     initial begin
         $timeformat(-9, 1, " ns", 12);
 

@@ -111,7 +111,6 @@ module chop_clock_tb;
     // Hold at a value, entered a few clocks into a half period at a given level
     task automatic check_hold(input logic entry, input logic value);
         string name;
-        int    length;
         name = $sformatf("hold at %b from chop %b", value, entry);
 
         wait_for(entry);
@@ -126,19 +125,25 @@ module chop_clock_tb;
             check({name, ", held"}, chop, value);
         end
 
+        check_release(name, value);
+        check_halves(name, 4);
+    endtask
+
+    // Release from hold, with hold[0] moved to show that it no longer counts
+    task automatic check_release(input string name, input logic value);
+        int length;
         fall();
         hold = {1'b0, ~value};
         rise();
         check({name, ", hold[0] ignored after release"}, chop, value);
         run_length(length, 4 * HALF);
         checks++;
-        if (length != HALF - 1) begin
+        if (length + 1 != HALF) begin
             failures++;
             $display("FAIL %0t: %s, first half period after release lasted %0d clocks, expected %0d",
                      $realtime, name, length + 1, HALF);
         end
         check({name, ", first edge after the first half period"}, chop, ~value);
-        check_halves(name, 4);
     endtask
 
     // ------------------------------------------------------------------------
@@ -167,15 +172,11 @@ module chop_clock_tb;
         hold         = 2'b00;
         servo_off_in = 1'b0;
         rst_n        = 1'b1;
-        for (int i = 0; i < HALF; i++) begin
+        for (int i = 1; i <= HALF; i++) begin
             rise();
-            check("servo_off after reset", servo_off, 1'b0);
+            check($sformatf("chop at edge %0d after reset", i), chop, i == HALF);
+            check($sformatf("servo_off at edge %0d after reset", i), servo_off, 1'b0);
         end
-        fall();
-        rst_n = 1'b0;
-        fall();
-        rst_n = 1'b1;
-        check_run("first half period after reset", 1'b0, HALF);
         check_halves("free running", 20);
 
         // Period in time
@@ -205,10 +206,7 @@ module chop_clock_tb;
         hold = 2'b11;
         rise();
         check("hold moved to 1", chop, 1'b1);
-        fall();
-        hold = 2'b00;
-        rise();
-        check_run("release after a moved hold", 1'b1, HALF - 1);
+        check_release("release after a moved hold", 1'b1);
         check_halves("after a moved hold", 2);
 
         // servo_off rises two clocks after servo_off_in
