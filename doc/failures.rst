@@ -6,7 +6,7 @@
 AROS design failures
 =====================
 
-Each entry below is a failure met while the channel was designed, with its cause and its fix. Every figure comes from an ngspice run on schematic netlists. Figures of a single cell come from that cell's own development runs at the named corner, and figures of the whole channel come from the project's benches through `signoff sim` at tt, or from the sign-off run of 2026-12-19 where an entry says so.
+Each entry below is a failure met while the channel was designed, with its cause and its fix. Every figure comes from an ngspice run on schematic netlists, or on the extracted servo_core where an entry says so. Figures of a single cell come from that cell's own development runs at the named corner, and figures of the whole channel come from the project's benches through `signoff sim` at tt, or from the sign-off run of 2026-12-19 where an entry says so.
 
 1. Input-stage offset from the common-mode feedback
 ===================================================
