@@ -145,7 +145,7 @@ The channel as first built, with every leaf on transistors, was read as netlists
    * - L9
      - The leaf schematics were written by Python generators, every pin a label and no wire drawn.
      - medium
-     - The generators are gone and the sheets are the sources. servo_core and its two quads are redrawn with the signal path in wires and Cint as instance arrays. The other three leaves are still drawn with labels.
+     - The generators are gone and the sheets are the sources. servo_core and its two quads are redrawn with the signal path in wires and Cint as instance arrays. bias, input_stage and output_stage are redrawn the same way, with R1 to R4, C1 and C3 as instance arrays, and `make equivalence BASE=977f367` found them equal to the generated netlists (18, 31 and 41 devices after netgen merges series and parallel units, no property errors).
      - `make equivalence BASE=4a8eb07` before the repairs: netgen found the redrawn servo_core, chopper and chopper_mbb equal to the generated netlists (48, 26 and 26 devices, no property errors).
 
 3. Start-up of the stages

@@ -22,7 +22,7 @@ The single-ended equivalent is drawn below. Every path is fully differential, th
 
 ## 2. Blocks
 
-The leaf cells are xschem schematics, which are the sources and are edited directly. servo_core and its two quads are drawn with the signal path in wires and Cint as instance arrays, and the other three leaves with a label on every pin. The levels above them are SPICE, and servo_core is also drawn in Magic by `layout/servo_core.tcl`. The table below lists every block.
+The leaf cells are xschem schematics, which are the sources and are edited directly. Every leaf is drawn with the signal path in wires, supplies and bias nets by label, and unit strings (Cint, R1 to R4, C1, C3) as instance arrays, a series string being joined by bus labels. The levels above them are SPICE, and servo_core is also drawn in Magic by `layout/servo_core.tcl`. The table below lists every block.
 
 | Block | Source | Content |
 |---|---|---|
