@@ -178,3 +178,8 @@ The rows stay open at their limit with these figures. The extracted sigma may be
 ====================================================
 
 On the extracted servo_core the servo amplifier's common-mode loop had 53.6 degrees of phase margin at ff_hot (56.3 at tt, 56.6 at ss_cold), and its differential loop 57 to 60 degrees, because the wiring loads the second stage and the CMFB mirror (`signoff sim` stability of 2026-12-20). Copies of the extracted ff_hot run with one value changed gave 58.9 degrees for Miller capacitors of 1.25 times the area, 54.6 for lead capacitors of twice the area, and 62.8 for Rz twice as long, which moves the compensation zero into the left half plane past the second pole. Rz is now 5 um long (it was 2.5 um); it stops there because the intp link runs over its head. The extracted cell then gives 62.9 to 65.8 degrees for the common-mode loop and 69.6 to 72.4 for the differential loop at the three corners.
+
+34. Reset at time zero in the logic bench
+=========================================
+
+The first draft of the chop_clock bench declared rst_n with an initial value of 0. In Icarus the net then never moves from x to 0, so the asynchronous reset never fires and both outputs read x at 1 ns. The bench now drives rst_n to 0 inside its initial block, which gives the falling edge.
