@@ -100,9 +100,9 @@ class Measured:
     current_limit: float = 3.5e-12
 
 
-# The servo terms on the extracted layout, from the servo_core.toml run of
-# 2026-12-20 (same bench and seeds); the stages stay schematic.
-EXTRACTED = Measured(servo_residual=Spread(3.75e-6, 12.81e-6), input_current=Spread(-0.163e-12, 3.577e-12))
+# The servo terms on the extracted layout, from the servo_offset samples of
+# the sign-off run of 2026-12-20 (CI on a clean clone); the stages stay schematic.
+EXTRACTED = Measured(servo_residual=Spread(3.60e-6, 12.86e-6), input_current=Spread(-0.159e-12, 3.564e-12))
 
 
 def at_current_limit(measured):
