@@ -4,7 +4,8 @@ AROS channel bench, small-signal part: operating point and 20 kHz gain
 * ----------------------------------------------------------------------------
 * The logic's outputs are 0 at the operating point, which is the running
 * state (chop crossed, servo on), so bench sources hold chop and servo_off
-* at 0 here. The 10 mV offset is applied.
+* at 0 here. The 10 mV offset is applied. The response from 0.1 Hz to 10 MHz
+* is written to channel_response (frequency, real and imaginary parts).
 
 .param vdd=1.8 offset_v=10m
 .include fixture.inc
@@ -24,5 +25,11 @@ print out_op int_op
 ac lin 1 20k 20k
 let gain_ac = mag(v(out_p) - v(out_n))
 print gain_ac
+
+* Response for the datasheet, after the printed figures
+set wr_singlescale
+ac dec 20 0.1 10meg
+let response = v(out_p) - v(out_n)
+wrdata channel_response response
 .endc
 .end
