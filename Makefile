@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic venv test signoff channel budget layout layout-png clean equivalence release crossed
+.PHONY: all netlists logic venv test signoff channel budget layout layout-png plots clean equivalence release crossed
 
 all: venv netlists logic layout
 
@@ -72,6 +72,16 @@ layout: build/netlist/servo_core.spice layout/servo_core.tcl
 layout-png: layout
 	klayout -zz -rd gds=build/layout/servo_core.gds -rd png=doc/servo_core_layout.png \
 	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/servo_core_png.py
+
+# ----------------------------------------------------------------------------
+# Datasheet plots, committed
+# ----------------------------------------------------------------------------
+# Drawn from the run folders that make signoff leaves. This target starts no
+# simulation, so run the sign-off first or point PLOTS_RUN at another run.
+PLOTS_RUN ?= build/signoff/aros
+
+plots: venv
+	$(PYTHON) -m aros.plots $(PLOTS_RUN) --out doc/plots
 
 # ----------------------------------------------------------------------------
 # Checks

@@ -89,7 +89,7 @@ The same run also printed the figures below, which no row holds.
 
 ## 4. Build and test
 
-The project needs ngspice, xschem, Icarus Verilog, Python 3 with numpy, scipy and pytest, and the SKY130 kit under PDK_ROOT. It also needs `signoff`, the sign-off tool, which judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
+The project needs ngspice, xschem, Icarus Verilog, Python 3 with numpy, scipy, matplotlib and pytest, and the SKY130 kit under PDK_ROOT. It also needs `signoff`, the sign-off tool, which judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
 
 The first command builds the netlists and the logic and runs the channel at the typical corner. The second runs the tests and the whole sign-off.
 
@@ -98,7 +98,7 @@ make channel
 make test
 ```
 
-The Makefile makes its own Python environment in build/venv from requirements.txt, so both commands work on a fresh clone. `make budget` prints the error budget, `make release` runs the servo_off release at each corner, `make layout` draws servo_core in Magic and `make layout-png` writes its picture, and `make equivalence BASE=commit` compares the schematics' netlists with those of an earlier commit in netgen.
+The Makefile makes its own Python environment in build/venv from requirements.txt, so both commands work on a fresh clone. `make budget` prints the error budget, `make release` runs the servo_off release at each corner, `make layout` draws servo_core in Magic and `make layout-png` writes its picture, `make plots` draws the curves in doc/plots from the run folders of a finished sign-off, and `make equivalence BASE=commit` compares the schematics' netlists with those of an earlier commit in netgen.
 
 ## 5. Documents
 
