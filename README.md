@@ -29,12 +29,12 @@ The leaf cells are xschem schematics, which are the sources and are edited direc
 | bias | `cells/bias.sch` | constant-gm reference with start-up, three cascoded 10 uA sinks |
 | input_stage | `cells/input_stage.sch` | A1, fully differential two-stage Miller with CMFB; R1 = 22 units of 1.82 kohm, C1 = 8 MIM units (28.4 pF) |
 | output_stage | `cells/output_stage.sch` | A2, two-stage Miller with a folded-cascode first stage and its CMFB; R2 = 22 units, R3 = 23 units, C3 = C1, R4 = 2.76 Mohm |
-| servo_core | `cells/servo_core.sch` | folded-cascode servo amplifier, input chopper, two current-domain output quads, Miller stage, CMFB, Cint = 73.4 pF MIM per side, park switches across Cint |
-| chopper, chopper_mbb | `cells/chopper*.sch` | CMOS cross-coupled switch quads with their own phase drivers: break-before-make with low-Vt NMOS halves at the servo inputs, make-before-break in the amplifier's current paths |
+| servo_core | `cells/servo_core.sch`, `layout/servo_core.tcl` | folded-cascode servo amplifier with a tracking cascode bias, input chopper, two current-domain output quads, Miller stage, CMFB, Cint = 73.4 pF MIM per side, park T-switches across Cint; drawn in Magic |
+| chopper, chopper_mbb | `cells/chopper*.sch` | CMOS cross-coupled switch quads with their own phase drivers: break-before-make at the servo inputs (low-Vt NMOS 0.42/0.15 um with minimum PMOS halves), make-before-break in the amplifier's current paths |
 | servo | `spice/servo.spice` | servo_core, four Rs of 20 Mohm and two Rfb of 309 kohm |
-| aros | `spice/aros.spice` | the channel, with estimated wire loads on the leaves' ports |
+| aros | `spice/aros.spice` | the channel; estimated wire loads on the ports of the leaves that are not drawn |
 | coil | `spice/coil.spice` | bench coil: EMF, 10 uH, 20 kohm rising 0.34 %/K |
-| chop_clock | `rtl/chop_clock.sv` | clk / 16 chopper phase with exact duty, hold, two-flip-flop servo_off |
+| chop_clock | `rtl/chop_clock.sv` | clk / 16 chopper phase with exact duty, hold, two-flip-flop servo_off; its own testbench and reset test in `tb/`, OpenROAD flow set-up in `flow/` |
 
 The channel's ports are listed below.
 
@@ -49,47 +49,95 @@ The channel's ports are listed below.
 
 ## 3. Results
 
-Every figure below comes from `signoff run signoff/aros.toml` of 2026-12-19, on the schematic netlists of all four leaf cells (nothing is laid out yet), with estimated wire loads and junction areas. Corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V, 125 C, res and cap low). Mismatch rows use 30 fixed-seed samples at tt. The verdict of that run is SIGNOFF OPEN: every transistor row is met, and the model, logic and layout rows listed in section 6 are not built yet.
+Every figure in this section comes from the sign-off run that CI made on a clean clone of commit 977f367 on 2026-12-20 (`bash .ci/run`, which ran `signoff run` on signoff/aros.toml and signoff/servo_core.toml). servo_core is simulated from its extracted layout (capacitance only) in every bench, and bias, input_stage and output_stage from their schematics, with junction areas and estimated wire loads on their ports. Corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V, 125 C, res and cap low). Mismatch rows use 30 fixed-seed samples at tt. That run ended SIGNOFF OPEN for aros, every failing row being on the pending list (section 6), and SIGNOFF PASS for servo_core.
 
 The table below lists each row of the specification with its figure at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Offset suppression, worse chopper phase (dB) | >= 40 | 82.1 | 80.7 | 61.0 | schematic |
-| Servo residual offset, \|mean\| + 3 sigma (uV) | <= 100 | 44.4 | | | schematic (row is on the extracted layout, not drawn yet) |
-| Pole-zero match fz2 against fp1, \|mean\| + 3 sigma (%) | <= 2 | 0.59 | | | schematic |
-| Function at typical, transient against AC gain (%) | +-1 | -0.003 | | | schematic |
-| Function at every corner (%) | +-1 | -0.003 | -0.006 | -0.003 | schematic |
-| Phase margin, input stage differential (deg) | >= 55 | 88.1 | 92.2 | 84.6 | schematic |
-| Phase margin, input stage common mode (deg) | >= 55 | 67.5 | 69.4 | 67.8 | schematic |
-| Phase margin, output stage differential (deg) | >= 55 | 76.8 | 81.0 | 73.5 | schematic |
-| Phase margin, output stage common mode (deg) | >= 55 | 71.8 | 74.5 | 71.5 | schematic |
-| Phase margin, servo loop (deg) | >= 55 | 90.0 | 90.0 | 90.1 | schematic |
-| Phase margin, servo amplifier in its integrator (deg) | >= 55 | 80.1 | 64.9 | 80.6 | schematic |
-| Phase margin, servo amplifier common mode (deg) | >= 55 | 60.9 | 59.7 | 58.4 | schematic |
-| Bias current after supply ramps, lower of two (uA) | 3 to 30 | 10.0 | 6.9 | 14.8 | schematic |
-| Supply current, chopper clocked (mA) | <= 1.8 | 0.577 | | | schematic |
+| Offset suppression, worse chopper phase (dB) | >= 40 | 81.1 | 81.4 | 76.0 | extracted servo_core, schematic stages |
+| Servo residual offset, \|mean\| + 3 sigma (uV) | <= 100 | 42.2 | | | extracted servo_core (both configurations) |
+| Pole-zero match fz2 against fp1, \|mean\| + 3 sigma (%) | <= 2 | 0.61 | | | extracted servo_core, schematic stages |
+| Function at typical, transient against AC gain (%) | +-1 | -0.003 | | | extracted servo_core, schematic stages |
+| Function at every corner (%) | +-1 | -0.003 | -0.007 | -0.002 | extracted servo_core, schematic stages |
+| Phase margin, input stage differential (deg) | >= 55 | 88.2 | 92.2 | 84.6 | extracted servo_core, schematic stages |
+| Phase margin, input stage common mode (deg) | >= 55 | 67.6 | 68.4 | 64.7 | extracted servo_core, schematic stages |
+| Phase margin, output stage differential (deg) | >= 55 | 85.6 | 88.8 | 82.1 | extracted servo_core, schematic stages |
+| Phase margin, output stage common mode (deg) | >= 55 | 73.5 | 75.1 | 69.0 | extracted servo_core, schematic stages |
+| Phase margin, servo loop (deg) | >= 55 | 90.0 | 90.0 | 90.0 | extracted servo_core, schematic stages |
+| Phase margin, servo amplifier in its integrator (deg) | >= 55 | 72.4 | 69.6 | 71.8 | extracted servo_core |
+| Phase margin, servo amplifier common mode (deg) | >= 55 | 65.8 | 65.8 | 62.9 | extracted servo_core |
+| Bias current after supply ramps, lower of two (uA) | 3 to 30 | 10.0 | 6.9 | 14.8 | schematic bias, whole channel |
+| Supply current, chopper clocked (mA) | <= 1.8 | 0.628 | | | extracted servo_core, schematic stages |
 | Output offset on the model (mV) | <= 20 | not built | | | model |
 | High-pass corner on the model (Hz) | <= 20 | not built | | | model |
 | Model fx against transistors (%) | +-3 | not built | | | model |
 | Gain drift 5 to 50 kHz, stretch (%) | <= 2 | not built | | | model |
-| Logic bench, reset test, flow slack and routing | 0 failures, no negative slack | not built | | | |
+| Logic bench, reset test, flow slack and routing | 0 failures, no negative slack | not in that run | | | logic |
 
-The same run also printed the figures below, which no row holds.
+Each phase margin is the worse of two operating points, 0 mV and the 10 mV test offset held by the servo. The project adds the rows below, which the review of the first build asked for (AROS design review, section 2).
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Offset suppression at every corner (dB) | >= 70 | 81.1 | 81.4 | 76.0 | extracted servo_core, schematic stages |
+| Supply rejection, input-referred, worst of 1, 10, 100 kHz and both phases (dB) | >= 80 | 116.8 | 116.4 | 115.9 | extracted servo_core, schematic stages |
+| Output stage gain against R4/R2 at 200 Hz (%) | +-1 | -0.19 | -0.24 | -0.23 | extracted servo_core, schematic stages |
+| fz2 against fp1 with no mismatch, coil at 25 C (%) | +-1.2 | -0.04 | 0.98 | -0.78 | extracted servo_core, schematic stages |
+| DC current into ina, \|mean\| + 3 sigma (pA) | +-3.5 | 5.52, missed | | | extracted servo_core |
+| DC current into inb, \|mean\| + 3 sigma (pA) | +-3.5 | 5.34, missed | | | extracted servo_core |
+
+The same run also gave the figures below, which no row holds. The servo_off park figure is the larger distance of the two servo outputs from vref with servo_off = 1 and the test offset applied, and the offset bench fails above 20 mV.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Crossover of the servo loop (Hz) | 13.5 | 11.2 | 15.4 |
-| Servo swing for 10 mV plus a 5 mV A1 offset, per side (V) | 0.255 | 0.417 | 0.179 |
-| Servo equilibrium in the channel against Vos Rfb/Rc (%) | 0.23 | 2.77 | 0.31 |
-| Worst common-mode error after the supply ramps (mV) | 3.9 | 3.3 | 6.1 |
-| fp1 shift from 1/(2 pi R1 C1), mean of 30 samples (%) | -4.40 | | |
-| Servo residual offset, mean and sigma of 30 samples (uV) | -0.9, 14.5 | | |
-| DC current into each servo input, sigma of 30 samples (pA) | 4.3 | | |
+| Servo residual offset, mean and sigma of 30 samples (uV) | 3.6, 12.9 | | |
+| DC current into ina, mean and sigma of 30 samples (pA) | -0.15, 1.79 | | |
+| DC current into inb, mean and sigma of 30 samples (pA) | 0.01, 1.78 | | |
+| Servo outputs from vref while parked, larger of the two (mV) | 0.59 | 0.81 | 1.04 |
+| Servo equilibrium in the channel against Vos Rfb/Rc (%) | -0.37 | | |
+
+The error budget (`make budget`) adds the measured spreads as |mean| + 3 sigma of the root-sum-square. With A1's and A2's offsets from stage_offset runs of the schematic stages and the servo's terms from this run, its 3-sigma output offset is 18.1 mV against the design target of 14 mV and the specification's 20 mV. With the servo's schematic spreads it is 12.0 mV. The input current sets the gap (section 6).
+
+### 3.1 Release from servo_off
+
+`make release` parks the channel with the 10 mV test offset applied, releases servo_off at 1 ms with the choppers held, and prints the time until the differential output stays within 10 mV of its final value. The figures below come from that bench through `signoff sim` on 2026-12-20, with the extracted servo_core, after the Rz change of AROS design failures, section 33. No limit applies.
+
+| Corner | Settling (ms) | Final output (mV) |
+|---|---|---|
+| tt | 70.4 | 0.24 |
+| ss_cold | 94.7 | 0.32 |
+| ff_hot | 53.0 | 0.16 |
+
+Before the park switches were added, the integrator wound up to the rails while parked and the channel took about 135 ms to settle at tt.
+
+### 3.2 Crossed corners
+
+The shortest bench of each block was run once, outside CI, at eight crossings that the specification's ranges allow (`make crossed`, configuration crossed/crossed.toml, run of 2026-12-20 with the extracted servo_core): ss at 125 C and 1.62 V, ss at -40 C and 1.98 V, ff at 125 C and 1.62 V, ff at -40 C and 1.98 V, ss at -40 C with low resistors and capacitors, ff at 125 C with high ones, sf at 125 C and 1.62 V, and fs at -40 C and 1.98 V. The benches were offset, stability, startup, stage_gain and supply_rejection. Every row that they feed was met at every crossing, and the worst figures are listed below.
+
+| Row | Limit | Worst | Crossing |
+|---|---|---|---|
+| Offset suppression (dB) | >= 70 | 75.7 | ff, 125 C, 1.62 V |
+| Servo outputs from vref while parked (mV) | <= 20 | 3.1 | ss, -40 C, res low |
+| Phase margin, input stage common mode (deg) | >= 55 | 60.2 | ss, -40 C, res low |
+| Phase margin, output stage common mode (deg) | >= 55 | 65.2 | sf, 125 C |
+| Phase margin, servo amplifier in its integrator (deg) | >= 55 | 64.4 | ss, -40 C, res low |
+| Phase margin, servo amplifier common mode (deg) | >= 55 | 57.3 | sf, 125 C |
+| Phase margin, other loops (deg) | >= 55 | 82.3 | ff, 125 C, 1.62 V |
+| Bias current after supply ramps (uA) | 3 to 30 | 7.0 to 14.6 | ss, -40 C, 1.98 V (lowest) |
+| Output stage gain against R4/R2 (%) | +-1 | -0.49 | ff, 125 C, 1.62 V |
+| Supply rejection (dB) | >= 80 | 113.2 | ff, 125 C, res high |
+
+The servo amplifier's common-mode loop at sf and 125 C keeps the least margin, 2.3 degrees above the limit.
+
+### 3.3 Layout
+
+servo_core is drawn by `layout/servo_core.tcl` in 596.6 by 302.7 um, shown below (`make layout-png`). The input pair is a common-centroid cross quad with dummies. Each Cint is 48 MIM units, interleaved with the other side's in common centroid inside a ring of dummy units. The chopper quads are symmetric, and every phase line crosses the whole switch row so that it couples into both input nodes alike. In the run above the cell had no DRC error in Magic or KLayout, matched its schematic in netgen, and caught its planted layout fault (a crossed chopper sink) in LVS.
+
+![servo_core layout](doc/servo_core_layout.png)
 
 ## 4. Build and test
 
-The project needs ngspice, xschem, Icarus Verilog, Python 3 with numpy, scipy, matplotlib and pytest, and the SKY130 kit under PDK_ROOT. It also needs `signoff`, the sign-off tool, which judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
+The project needs ngspice, xschem, Icarus Verilog, Magic, netgen, KLayout, the OpenROAD flow under FLOW_HOME with its yosys and openroad, Python 3 with numpy, scipy, matplotlib and pytest, and the SKY130 kit under PDK_ROOT. It also needs `signoff`, the sign-off tool, which judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
 
 The first command builds the netlists and the logic and runs the channel at the typical corner. The second runs the tests and the whole sign-off.
 
@@ -98,14 +146,14 @@ make channel
 make test
 ```
 
-The Makefile makes its own Python environment in build/venv from requirements.txt, so both commands work on a fresh clone. `make budget` prints the error budget, `make release` runs the servo_off release at each corner, `make layout` draws servo_core in Magic and `make layout-png` writes its picture, `make plots` draws the curves in doc/plots from the run folders of a finished sign-off, and `make equivalence BASE=commit` compares the schematics' netlists with those of an earlier commit in netgen.
+The Makefile makes its own Python environment in build/venv from requirements.txt, so both commands work on a fresh clone. `make budget` prints the error budget, `make release` runs the servo_off release at each corner, `make crossed` runs the shortest benches at the crossed corners, `make layout` draws servo_core in Magic and `make layout-png` writes its picture, `make plots` draws the curves in doc/plots from the run folders of a finished sign-off, and `make equivalence BASE=commit` compares the schematics' netlists with those of an earlier commit in netgen.
 
 ## 5. Documents
 
-`doc/design_review.rst` holds the review of the plan and the cover of each finding. `doc/failures.rst` keeps each design failure met on the way, with its cause and fix.
+`doc/design_review.rst` holds the review of the plan, the review of the first built channel (L1 to L9), and the cover of each finding. `doc/failures.rst` keeps each design failure met on the way, with its cause and fix. `doc/plots` holds the curves that `make plots` draws.
 
 ## 6. Open items
 
-The list in `signoff/pending` holds every row, cell and fault that is not built or not met, each with its reason. The Verilog-A model and its two benches, the logic's own bench, reset test and OpenROAD flow, the layout of servo_core, and the planted faults in the model, the layout and the logic are not built yet.
+The list in `signoff/pending` holds every row, cell and fault that is not built or not met, each with its reason. The Verilog-A model with its two benches and its planted fault, and the stretch row on the model, are not built yet.
 
-The DC current into each servo input, which the servo_offset bench measures, had a sigma of 4.3 pA over 30 samples in the first cut, against the 1 pA that the error budget allots. Through Rs it reaches the output at about 1.4 mV per pA. The input chopper now switches with low-Vt NMOS devices alone, and the current has a sigma of 0.85 pA and a mean of 0.05 pA (|mean| + 3 sigma of 2.6 pA, held by a row of the project's own at 3.5 pA). The error budget still carries 1 pA for this term.
+The DC current that the input chopper moves into each servo input is not met on the extracted layout. Its rows hold |mean| + 3 sigma at 3.5 pA, the value that the error budget allots, and the run above gave 5.52 pA (ina) and 5.34 pA (inb), with a sigma of 1.8 pA. On the schematic the same design gives 3.05 pA. Three designs of the input chopper are recorded in AROS design failures, section 32, so the rows stay open with these figures. Through Rs the current reaches the output at about 1.4 mV per pA, and it lifts the error budget's 3-sigma output offset to 18.1 mV, above the design target of 14 mV and inside the specification's 20 mV. The locked output offset row will judge it on the model.
