@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic venv test signoff channel budget layout layout-png plots clean equivalence release crossed
+.PHONY: all netlists logic venv test signoff channel budget layout layout-png plots clean equivalence release crossed noise
 
 all: venv netlists logic layout
 
@@ -99,6 +99,10 @@ channel: all
 # Settling after servo_off is released, at each corner
 release: all
 	status=0; for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) release --corner $$corner || status=1; done; exit $$status
+
+# Noise estimate from .noise, choppers held, at each corner
+noise: all
+	signoff sim $(CONFIG) noise --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/signoff/noise
 
 # Crossed corners, outside CI: the shortest bench of each block once at the
 # crossings that the specification's ranges allow beyond the locked three
