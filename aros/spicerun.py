@@ -13,13 +13,32 @@ FAULTS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) a
                     r"Timestep too small|no such command|Unable to open|Message: .*(failed|mismatched)|"
                     r"Too (few|many) parameters|^\s*\.?meas(ure)?\s+\w+\s+\S+.*failed!|^\s*\w+\s*=\s*failed\s*$", re.M)
 INCLUDE = re.compile(r"(?im)^(\.include\s+)(\S+)")
+PARAMS = re.compile(r"(?im)^\.param\s+(.*(?:\n\+.*)*)$")
+ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)")
 
 
-def compose(deck, header, netlist, folder):
-    """The deck with the run's models and cells, its includes made absolute, and the logic linked here."""
+def without_params(body, names):
+    """The deck's .param lines less the names given; a line left empty goes."""
+    def strip(match):
+        line = match[1].replace("\n+", " ")
+        kept = [item[0] for item in ASSIGNMENT.finditer(line) if item[1].lower() not in names]
+        return ".param " + " ".join(kept) if kept else ""
+
+    return PARAMS.sub(strip, body)
+
+
+def compose(deck, header, netlist, folder, params=None):
+    """The deck with the run's models and cells, its includes made absolute, and the logic linked here.
+
+    A later .param wins in ngspice, so the deck's own defaults of the header's
+    parameters (vdd) are dropped, and params (name: value) replace the deck's.
+    """
     deck = Path(deck)
     lines = deck.read_text().split("\n")
     body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
+    fixed = {match[1].lower() for match in ASSIGNMENT.finditer(" ".join(PARAMS.findall(Path(header).read_text())))}
+    params = params or {}
+    body = without_params(body, fixed | {name.lower() for name in params})
 
     def absolute(match):
         path = Path(match[2].strip("\"'"))
@@ -36,17 +55,18 @@ def compose(deck, header, netlist, folder):
             flat = folder / Path(include[2]).name
             flat.write_text(text.replace("$ROOT/build/rtl/", "./").replace(str(ROOT) + "/build/rtl/", "./"))
             body = body.replace(include[0], include[1] + flat.name)
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", body])
+    assigned = [f".param {name}={value:.10g}" for name, value in params.items()]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *assigned, body])
 
 
-def run(deck, name):
+def run(deck, name, params=None):
     """Run one deck in the sign-off run folder; return its log, or raise on any fault."""
     folder = Path(os.environ.get("SIGNOFF_DIR", ""))
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not (folder.is_dir() and header and netlist):
         raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set: run this through the sign-off tool")
     path = folder / f"{name}.sp"
-    path.write_text(compose(deck, header, netlist, folder))
+    path.write_text(compose(deck, header, netlist, folder, params))
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1800)
     log = folder / f"{name}.log"
     log.write_text(done.stdout + done.stderr)
