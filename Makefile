@@ -14,9 +14,9 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic venv test signoff channel budget layout layout-png clean equivalence release crossed
+.PHONY: all netlists logic model venv test signoff channel budget layout layout-png clean equivalence release crossed
 
-all: venv netlists logic layout
+all: venv netlists logic model layout
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -56,6 +56,15 @@ logic: build/rtl/chop_clock.vvp
 build/rtl/chop_clock.vvp: rtl/chop_clock.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s chop_clock $<
+
+# ----------------------------------------------------------------------------
+# Verilog-A channel model
+# ----------------------------------------------------------------------------
+model: build/model.osdi
+
+build/model.osdi: model/aros.va
+	@mkdir -p build
+	openvaf $< -o $@
 
 # ----------------------------------------------------------------------------
 # Layout

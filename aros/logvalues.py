@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
+# A .meas line may carry its window or crossing after the value
+LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s+(?:from|at|targ)=\s*{NUMBER}(?:\s+(?:to|trig)=\s*{NUMBER})?)?\s*$")
 
 
 class BenchError(RuntimeError):

@@ -167,3 +167,86 @@ def worst(values):
     if not values or not all(map(math.isfinite, values)):
         raise MeasureError(f"cannot take the worst of {values}")
     return min(values)
+
+
+# ----------------------------------------------------------------------------
+# Amplifier and channel responses
+# ----------------------------------------------------------------------------
+def _in_band(freq, response, band, least):
+    freq, response = _clean(freq, response, least=least)
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency does not rise")
+    if freq[0] > band[0] * (1 + 1e-9) or freq[-1] < band[1] * (1 - 1e-9):
+        raise MeasureError(f"sweep {freq[0]:g} to {freq[-1]:g} Hz does not cover {band[0]:g} to {band[1]:g} Hz")
+    keep = (freq >= band[0] * (1 - 1e-9)) & (freq <= band[1] * (1 + 1e-9))
+    if np.count_nonzero(keep) < least:
+        raise MeasureError(f"fewer than {least} points from {band[0]:g} to {band[1]:g} Hz")
+    return freq[keep], np.asarray(response, complex)[keep]
+
+
+def single_pole(freq, gain, band):
+    """(DC gain, gain-bandwidth product in Hz) of an open-loop gain fitted in band as one pole."""
+    freq, gain = _in_band(freq, gain, band, 6)
+    dc = abs(gain[0])
+    product = float(np.median((np.abs(gain) * freq)[freq.size // 2:]))
+    value, _, poles = fit_response(freq, gain, 0, 1, [dc, product / dc])
+    if value <= 0:
+        raise MeasureError("open-loop gain has the wrong sign at DC")
+    return value, value * poles[0]
+
+
+def crossover_hz(freq, response, band, guess):
+    """fx: the pole of K jf / (jf + fl) / (1 + jf/fx) fitted to the response in band.
+
+    The servo's high-pass is fitted along, so that its phase lead does not
+    move fx. Dividing by jf turns the model into two plain poles.
+    """
+    freq, response = _in_band(freq, response, band, 8)
+    low = guess / 100
+    scaled = response / (1j * freq)
+    _, _, poles = fit_response(freq, scaled, 0, 2, [np.real(scaled[0] * (1 + 1j * freq[0] / low)), low, guess])
+    if not band[0] < poles[1] < band[1]:
+        raise MeasureError(f"crossover {poles[1]:g} Hz lies outside {band[0]:g} to {band[1]:g} Hz")
+    return poles[1]
+
+
+def highpass_corner(freq, response, band, guess):
+    """(fhp, T(0)) of the averaged servo loop in K (1 + jf/fz) / ((1 + jf/fhp)(1 + jf/fx)).
+
+    guess holds fz, fhp and fx. The servo's closed loop puts its zero at
+    fz = fhp / (1 + T(0)), so the sweep must reach well below fz.
+    """
+    freq, response = _in_band(freq, response, band, 12)
+    _, zeros, poles = fit_response(freq, response, 1, 2, [np.real(response[0]), *guess])
+    fhp, fz = poles[0], zeros[0]
+    if not (freq[0] < fz < fhp < freq[-1]):
+        raise MeasureError(f"zero {fz:g} Hz and pole {fhp:g} Hz do not lie in order inside the sweep")
+    return fhp, fhp / fz - 1
+
+
+def _magnitude_at(freq, response, points):
+    freq, response = _clean(freq, response, least=2)
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency does not rise")
+    if points[0] < freq[0] * (1 - 1e-9) or points[-1] > freq[-1] * (1 + 1e-9):
+        raise MeasureError("response does not cover the frequencies asked for")
+    return np.exp(np.interp(np.log(points), np.log(freq), np.log(np.abs(response))))
+
+
+def band_gain_error_pct(freq, response, reference_freq, reference, band):
+    """Gain against a reference in percent at the reference's points in band, worst by size, signed."""
+    points, expected = _in_band(reference_freq, reference, band, 2)
+    error = 100 * (_magnitude_at(freq, response, points) / np.abs(expected) - 1)
+    return float(error[np.argmax(np.abs(error))])
+
+
+def gain_drift_pct(freq, responses, reference, band):
+    """Largest gain change in percent of any response against the reference, in band."""
+    if not responses:
+        raise MeasureError("no response to compare")
+    points, expected = _in_band(freq, reference, band, 2)
+    worst = 0.0
+    for response in responses:
+        change = np.abs(_magnitude_at(freq, response, points) / np.abs(expected) - 1)
+        worst = max(worst, float(np.max(change)))
+    return 100 * worst

@@ -40,6 +40,15 @@ def test_log_values_ignore_garbled_number(tmp_path):
         logvalues.read(log, ["a_open"])
 
 
+def test_log_reads_meas_windows_and_refuses_other_tails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("residual_uv         =  -1.270489e+00 from=  1.000000e-04 to=  3.000000e-04\n"
+                   "gain = 3.5 volts\n")
+    assert logvalues.read(log, ["residual_uv"]) == {"residual_uv": pytest.approx(-1.270489)}
+    with pytest.raises(BenchError):
+        logvalues.read(log, ["gain"])
+
+
 # ----------------------------------------------------------------------------
 # Offset
 # ----------------------------------------------------------------------------

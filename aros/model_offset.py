@@ -1,0 +1,27 @@
+# ----------------------------------------------------------------------------
+# model_offset.py  output offset of the model fed with measured offsets
+# ----------------------------------------------------------------------------
+from aros import logvalues, model, spicerun
+
+STAGE = ("a1_offset_mv", "a2_offset_mv")
+SERVO = ("residual_uv", "ina_current_pa", "inb_current_pa")
+
+
+def offsets(stage, servo):
+    """Model parameters in volts and amperes from the stage and servo offset benches."""
+    return {"a1_offset": stage["a1_offset_mv"] * 1e-3, "a2_offset": stage["a2_offset_mv"] * 1e-3,
+            "servo_residual": servo["residual_uv"] * 1e-6,
+            "ina_current": servo["ina_current_pa"] * 1e-12, "inb_current": servo["inb_current_pa"] * 1e-12}
+
+
+def run(folder):
+    stage = logvalues.read(spicerun.run(model.BENCHES / "stage_offset.sp", "stage_offset"), STAGE)
+    servo = logvalues.read(spicerun.run(model.BENCHES / "servo_offset.sp", "servo_offset"), SERVO)
+    params = model.block_parameters(folder)["corner"] | offsets(stage, servo)
+    log, _, _ = model.response(folder, params, model.corner_temp(), "model_ac")
+    output = logvalues.read(log, ["output_offset_mv"])["output_offset_mv"]
+    return [("output_offset_mv", output), *stage.items(), *servo.items()]
+
+
+if __name__ == "__main__":
+    logvalues.main(run)
