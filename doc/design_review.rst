@@ -41,7 +41,7 @@ The table below lists every finding with its severity, its fix and its cover.
      - The output offset budget took the servo terms at R4/R2 instead of twice that, and left A1 out. With the residual at its 100 uV limit the sum reaches 17 to 24 mV against 20 mV.
      - high
      - Corrected gains (2 R4/R2 = 138 for the servo terms), design targets of 50 uV for the servo residual and 5 mV at 3 sigma for A1 and A2, sum 17.2 mV.
-     - error budget (aros.budget) and its tests; output_offset row on the model (not built yet).
+     - error budget (aros.budget) and its tests; output_offset row on the model (model_offset bench).
    * - R5
      - A single output chopper at the folding nodes leaves the PMOS loads of the folded cascode unchopped. Their mismatch reaches the input as about 1.7 mV at 3 sigma.
      - high
@@ -61,17 +61,17 @@ The table below lists every finding with its severity, its fix and its cover.
      - The DC current that the input chopper pumps into ina and inb never shows in a unity-feedback bench, yet gives 1.4 mV at the output per pA through Rs.
      - medium
      - The servo_offset bench prints the mean current into each input, and the model multiplies it by Rs.
-     - servo_offset bench: ina_current_pa and inb_current_pa.
+     - servo_offset bench: ina_current_pa and inb_current_pa; model_offset bench passes them through Rs in the model.
    * - R9
      - A2 cannot reach 10 MHz at 55 degrees within its current, because its feedback factor is 0.5 and its summing nodes add a pole near 9 MHz.
      - medium
      - A2's bandwidth is set by its 55 degree margin (about 5 MHz). fx moves by about 3 %, so the model takes A2's bandwidth from its block run.
-     - pm_output_diff row; model_fx_agreement row (model not built yet).
+     - pm_output_diff row; model_fx_agreement row (model bench, A2's gain and bandwidth from its open-loop AC run).
    * - R10
      - The input pair's gate capacitance, switched at 100 kHz, loads ina and inb like about 40 Mohm and costs up to 3 dB of T(0).
      - medium
      - The model takes T(0) from a chopped run.
-     - model bench (not built yet).
+     - model bench: servo gain and input conductance from a chopped step run of servo_core, servo_loop_gain_db.
    * - R11
      - The logic runs in Icarus and draws nothing in the supply bench.
      - low
@@ -81,7 +81,7 @@ The table below lists every finding with its severity, its fix and its cover.
      - The gain from 5 to 50 kHz goes as 1/Rc, which moves +28 % and -25 % over temperature.
      - low (stretch)
      - A temperature-coefficient mix for R1 and R3 against R2, and a low-coefficient R4.
-     - gain_drift stretch row on the model (not built yet).
+     - gain_drift stretch row on the model (model bench, gain_drift_pct).
    * - S1
      - During a supply ramp a PMOS-input stage can pull its outputs to vdd, carry its summing nodes up through R1 and C1 and cut off its own input pair. A CMFB that acts only through the first-stage loads then cannot recover, and every bench that starts from an operating point still passes.
      - high

@@ -96,7 +96,9 @@ module aros_channel(coil_p, coil_n, out_p, out_n, vref);
         I(v1n, inb) <+ V(v1n, inb) / rs_bn;
         I(vxp, inb) <+ V(vxp, inb) / rs_bp;
 
-        I(ina, inb) <+ servo_input_g * V(ina, inb);
+        // servo_offset reads the input currents in unity feedback, where the
+        // input sits at the residual, so the conductance acts about that point
+        I(ina, inb) <+ servo_input_g * (V(ina, inb) - servo_residual);
         I(ina)      <+ ina_current;
         I(inb)      <+ inb_current;
 
