@@ -14,11 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-<<<<<<< HEAD
-.PHONY: all netlists logic venv test signoff channel budget layout layout-png plots clean equivalence release crossed noise
-=======
-.PHONY: all netlists logic model venv test signoff channel budget layout layout-png clean equivalence release crossed
->>>>>>> model
+.PHONY: all netlists logic model venv test signoff channel budget layout layout-png plots clean equivalence release crossed noise
 
 all: venv netlists logic model layout
 
