@@ -158,7 +158,12 @@ def run(folder):
     spicerun.run(BENCHES / "model_channel.sp", "model_channel")
     data = logvalues.read_table(folder / "model_channel", 3)
     channel = (data[:, 0], data[:, 1] + 1j * data[:, 2])
-    return figures(table, tuple(model), channel, (drift_freq, drift))
+    results = figures(table, tuple(model), channel, (drift_freq, drift))
+
+    # Square rail current for the datasheet, no row
+    spicerun.run(BENCHES / "model_step.sp", "model_step", table["corner"] | {"celsius": corner_temp()})
+    step = logvalues.read_table(folder / "model_step", 3)
+    return results + [("step_peak_mv", 1e3 * float(np.max(np.abs(step[:, 2]))))]
 
 
 if __name__ == "__main__":

@@ -25,6 +25,11 @@ LEAST_POINTS = 10
 
 # Agreement between a sweep and the figures printed by the same run
 REJECTION_TOLERANCE_DB = 0.01
+PEAK_TOLERANCE = 0.01
+
+# Datasheet window of the model's square-current run
+STEP_WINDOW = (1.0e-3, 2.0e-3)
+MODEL_LEAST_HZ = 0.1
 GAIN_TOLERANCE = 0.005
 STATISTIC_TOLERANCE = 1e-6
 
@@ -202,6 +207,31 @@ def channel_response(folder, label):
     return Curve(label, freq, gain)
 
 
+def model_response(folder, label):
+    """The model's gain from coil EMF at the corner, from the model bench's own AC run."""
+    data = read_sweep(Path(folder) / "model_ac.data", 3)
+    keep = data[:, 0] >= MODEL_LEAST_HZ
+    return Curve(label, data[keep, 0], np.hypot(data[keep, 1], data[keep, 2]))
+
+
+def model_step(folder):
+    """Time, rail current about its middle and output of the model's square-current run.
+
+    The output is held against the peak that the same run printed.
+    """
+    folder = Path(folder)
+    printed = log_figure(folder / "command.log", "step_peak_mv")
+    path = folder / "model_step"
+    data = logvalues.read_table(path, 3)
+    time, rail, out = data[:, 0], data[:, 1], data[:, 2]
+    if time.size < LEAST_POINTS or not np.all(np.isfinite(data)) or np.any(np.diff(time) <= 0):
+        raise BenchError(f"{path} is not a rising time sweep of finite numbers")
+    peak = 1e3 * np.max(np.abs(out))
+    if abs(peak / printed - 1) > PEAK_TOLERANCE:
+        raise BenchError(f"{path}: the data peak at {peak:.4g} mV, the bench printed {printed:.4g} mV")
+    return time, rail - (rail.max() + rail.min()) / 2, out
+
+
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
@@ -294,7 +324,25 @@ def plot_servo_residual_offset(run):
 
 
 def plot_channel_response(run):
-    return response_figure([channel_response(run.spec / "channel" / corner, corner) for corner in CORNERS])
+    models = [model_response(run.spec / "model" / corner, corner) for corner in CORNERS]
+    for curve in models:
+        curve.style = {"color": COLOURS[curve.label], "linestyle": "--", "linewidth": 1.0}
+        curve.label = f"{curve.label}, model"
+    return response_figure([channel_response(run.spec / "channel" / corner, corner) for corner in CORNERS], models)
+
+
+def plot_model_step(run):
+    time, current, out = model_step(run.spec / "model" / "tt")
+    keep = (time >= STEP_WINDOW[0]) & (time <= STEP_WINDOW[1])
+    figure, axes = new_axes("Time (ms)", "Differential output (mV)")
+    axes.plot(1e3 * time[keep], 1e3 * out[keep], color="tab:blue", label="output, model at tt")
+    rail = axes.twinx()
+    rail.plot(1e3 * time[keep], current[keep], color="0.5", linestyle="--", linewidth=1.0, label="rail current")
+    rail.set_ylabel("Rail current (A)")
+    lines = axes.get_legend_handles_labels()
+    more = rail.get_legend_handles_labels()
+    axes.legend(lines[0] + more[0], lines[1] + more[1], fontsize=8, loc="upper right")
+    return figure
 
 
 FIGURES = {
@@ -302,6 +350,7 @@ FIGURES = {
     "pole_zero_match.png": plot_pole_zero_match,
     "servo_residual_offset.png": plot_servo_residual_offset,
     "channel_response.png": plot_channel_response,
+    "model_step.png": plot_model_step,
 }
 
 

@@ -183,3 +183,23 @@ On the extracted servo_core the servo amplifier's common-mode loop had 53.6 degr
 =========================================
 
 The first draft of the chop_clock bench declared rst_n with an initial value of 0. In Icarus the net then never moves from x to 0, so the asynchronous reset never fires and both outputs read x at 1 ns. The bench now drives rst_n to 0 inside its initial block, which gives the falling edge.
+
+35. Command benches at 1.8 V at every corner
+============================================
+
+Each deck that a command bench runs sets its own `.param vdd=1.8`, and in ngspice the later `.param` wins, so the deck's default came after the run's header and overrode the corner's supply. The channel bench therefore ran at 1.8 V at ss_cold and ff_hot up to the sign-off run of 2026-12-20. The command runner now drops a deck's copies of the header's parameters, continuation lines too, and has a test for it. The channel figures at ss_cold and ff_hot in later runs are at the corner's supply.
+
+36. Chopped servo_core transient stalled at ff_hot
+==================================================
+
+The model bench's first chopped run of the extracted servo_core took 9 minutes for 1 us at ff_hot, at about 45 Newton iterations a time point. Behavioural probes that scaled a current by 1e12 and a voltage by 1e6 caused it, with or without the tight tolerances. The model's servo deck reads the currents from the sources and uses unity-gain probes, and runs in 53 s at ff_hot. servo_offset keeps its probes, because it runs at tt only, where it converges.
+
+37. Input current counted twice in the model
+============================================
+
+The first model added the servo inputs' conductance current at the residual offset on top of the measured currents, which already hold it. The conductance now acts about the residual.
+
+38. A2's offset gain in the error budget
+========================================
+
+The model showed that A2's offset reaches the output at about 1.15, not the 1.11 of 1 + 69/646 in the budget, because the four Rs draw current from A2's summing nodes through R4. The chopped T(0) of 76.5 dB (against the 56 dB that the budget assumes from A = 80 dB) makes the A1 and A2 terms smaller again. The output offset row is judged on the model, which holds both effects, and the budget keeps its design figures.

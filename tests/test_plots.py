@@ -244,3 +244,50 @@ def test_command_fails_on_a_partial_run_and_writes_nothing(tmp_path):
         plots.main([str(tmp_path / "run"), "--out", str(tmp_path / "plots")])
     assert exit.value.code == 1
     assert not (tmp_path / "plots").exists()
+
+
+# ----------------------------------------------------------------------------
+# Model runs
+# ----------------------------------------------------------------------------
+def write_step(folder, printed_mv, sign=1):
+    """A 2 A square rail current from 0, and an output that decays after each edge."""
+    time = np.linspace(0, 1e-3, 2001)
+    rail = np.where((time >= 11e-6) & (time < 511e-6), 2.0, 0.0)
+    out = sign * 30e-3 * (np.exp(-(time - 11e-6) / 80e-6) * (time >= 11e-6) * (time < 510e-6)
+                          - np.exp(-(time - 511e-6) / 80e-6) * (time >= 511e-6))
+    np.savetxt(folder / "model_step", np.column_stack([time, rail, out]))
+    (folder / "command.log").write_text(f"fhp_hz = 13.4\nstep_peak_mv = {printed_mv}\n")
+
+
+def test_model_step_centres_the_rail_current(tmp_path):
+    write_step(tmp_path, 30.0)
+    time, current, out = plots.model_step(tmp_path)
+    assert current.max() == pytest.approx(1.0) and current.min() == pytest.approx(-1.0)
+    assert current[np.searchsorted(time, 300e-6)] > 0 > current[np.searchsorted(time, 800e-6)]
+    assert np.max(np.abs(out)) == pytest.approx(30e-3, rel=1e-3)
+
+
+def test_model_step_holds_the_printed_peak(tmp_path):
+    write_step(tmp_path, 15.0)
+    with pytest.raises(BenchError):
+        plots.model_step(tmp_path)
+
+
+def test_model_step_refuses_missing_and_garbled_data(tmp_path):
+    with pytest.raises(BenchError):
+        plots.model_step(tmp_path)
+    write_step(tmp_path, 30.0)
+    (tmp_path / "model_step").write_text("0 1\n1 nan\n")
+    with pytest.raises(BenchError):
+        plots.model_step(tmp_path)
+
+
+def test_model_response_keeps_the_plotted_band(tmp_path):
+    freq = np.logspace(-5, 5, 41)
+    np.savetxt(tmp_path / "model_ac.data", np.column_stack([freq, 3 * np.ones_like(freq), 4 * np.ones_like(freq)]))
+    curve = plots.model_response(tmp_path, "tt")
+    assert curve.freq[0] >= plots.MODEL_LEAST_HZ
+    assert np.allclose(curve.magnitude, 5.0)
+    (tmp_path / "model_ac.data").write_text("garbled\n")
+    with pytest.raises((BenchError, ValueError)):
+        plots.model_response(tmp_path, "tt")
