@@ -203,3 +203,8 @@ The first model added the servo inputs' conductance current at the residual offs
 ========================================
 
 The model showed that A2's offset reaches the output at about 1.15, not the 1.11 of 1 + 69/646 in the budget, because the four Rs draw current from A2's summing nodes through R4. The chopped T(0) of 76.5 dB (against the 56 dB that the budget assumes from A = 80 dB) makes the A1 and A2 terms smaller again. The output offset row is judged on the model, which holds both effects, and the budget keeps its design figures.
+
+39. Gain drift against the coil's resistance
+============================================
+
+From 5 to 50 kHz the gain goes as R1/Rc, and Rc rises 0.34 %/K, so the stretch row's 2 % needs R1 and R3 to rise about 0.34 %/K faster than R2. The model bench was rerun with R1 and R3 moved to each of the kit's resistors, with the temperature coefficients of AROS tool notes, Kit resistors in ngspice. The largest gain change over -40 to 125 C was 28 % with res_high_po (the built design), 23 % with res_generic_nw, 19 % with res_generic_nd, and 7.1 to 7.5 % with res_generic_m1 (6.7 to 7.1 % with R4 also in metal 1). Metal 1 at +0.32 %/K is the steepest resistor, and still falls short of the coil plus res_high_po's own coefficient in R2. Each 40 kohm metal resistor would be about 50 mm of minimum-width metal, and fHP, which goes as R1/Rfb, would reach about 19.9 Hz at ff_hot unless Rfb followed R1 into metal. No resistor was changed, and the row stays unmet at 28 %.
