@@ -61,7 +61,7 @@ The table below lists every finding with its severity, its fix and its cover.
      - The DC current that the input chopper pumps into ina and inb never shows in a unity-feedback bench, yet gives 1.4 mV at the output per pA through Rs.
      - medium
      - The servo_offset bench prints the mean current into each input, and the model multiplies it by Rs.
-     - servo_offset bench: ina_current_pa and inb_current_pa; model_offset bench passes them through Rs in the model.
+     - servo_offset bench: ina_current_pa and inb_current_pa, held by rows servo_input_current_a and servo_input_current_b; model_offset bench passes them through Rs in the model.
    * - R9
      - A2 cannot reach 10 MHz at 55 degrees within its current, because its feedback factor is 0.5 and its summing nodes add a pole near 9 MHz.
      - medium
@@ -81,7 +81,7 @@ The table below lists every finding with its severity, its fix and its cover.
      - The gain from 5 to 50 kHz goes as 1/Rc, which moves +28 % and -25 % over temperature.
      - low (stretch)
      - A temperature-coefficient mix for R1 and R3 against R2, and a low-coefficient R4.
-     - gain_drift stretch row on the model (model bench, gain_drift_pct).
+     - gain_drift stretch row on the model (model bench, gain_drift_pct). It stays unmet at 28 %, and about 7 % is the best that the kit's resistors allow (AROS design failures, section 39).
    * - S1
      - During a supply ramp a PMOS-input stage can pull its outputs to vdd, carry its summing nodes up through R1 and C1 and cut off its own input pair. A CMFB that acts only through the first-stage loads then cannot recover, and every bench that starts from an operating point still passes.
      - high
