@@ -81,17 +81,18 @@ def servo(values):
     return {"servo_gain": gain, "servo_input_g": step_current / step_in}
 
 
-def block_parameters(folder):
+def block_parameters(folder, servo_params=None):
     """Every model parameter except the offsets, per temperature tag.
 
     The servo's averaged gain comes from one chopped run at the corner; it
     sets the channel below a few hertz and leaves the drift band alone.
+    servo_params go to that run's deck.
     """
     table = passives(spicerun.run(BENCHES / "model_passives.sp", "model_passives"))
     spicerun.run(BENCHES / "model_gain.sp", "model_gain")
     for tag in TAGS:
         table[tag] |= amplifiers(logvalues.read_table(folder / f"model_gain_{tag}", 9))
-    chopped = servo(logvalues.read(spicerun.run(BENCHES / "model_servo.sp", "model_servo"), SERVO_WINDOWS))
+    chopped = servo(logvalues.read(spicerun.run(BENCHES / "model_servo.sp", "model_servo", servo_params), SERVO_WINDOWS))
     for tag in TAGS:
         table[tag] |= chopped
     return table

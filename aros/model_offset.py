@@ -6,6 +6,12 @@ from aros import logvalues, model, spicerun
 STAGE = ("a1_offset_mv", "a2_offset_mv")
 SERVO = ("residual_uv", "ina_current_pa", "inb_current_pa")
 
+# The chopped step run resolves the servo amplifier's input to about 1 uV,
+# and with mismatch its residual moves by as much over the output swing, which
+# gave one sample a gain of the wrong sign. The averaged gain is therefore
+# taken with the mismatch switched off; the offsets and currents keep it.
+NOMINAL_SERVO = {"MC_MM_SWITCH": 0}
+
 
 def offsets(stage, servo):
     """Model parameters in volts and amperes from the stage and servo offset benches."""
@@ -17,7 +23,7 @@ def offsets(stage, servo):
 def run(folder):
     stage = logvalues.read(spicerun.run(model.BENCHES / "stage_offset.sp", "stage_offset"), STAGE)
     servo = logvalues.read(spicerun.run(model.BENCHES / "servo_offset.sp", "servo_offset"), SERVO)
-    params = model.block_parameters(folder)["corner"] | offsets(stage, servo)
+    params = model.block_parameters(folder, NOMINAL_SERVO)["corner"] | offsets(stage, servo)
     log, _, _ = model.response(folder, params, model.corner_temp(), "model_ac")
     output = logvalues.read(log, ["output_offset_mv"])["output_offset_mv"]
     return [("output_offset_mv", output), *stage.items(), *servo.items()]
