@@ -100,9 +100,11 @@ class Measured:
     current_limit: float = 3.5e-12
 
 
-# The servo terms on the extracted layout, from the servo_offset samples of
-# the sign-off run of 2026-12-20 (CI on a clean clone); the stages stay schematic.
-EXTRACTED = Measured(servo_residual=Spread(3.60e-6, 12.86e-6), input_current=Spread(-0.159e-12, 3.564e-12))
+# The sign-off run of 2026-12-20 on a clean clone: servo terms from the
+# servo_offset samples (extracted layout), A1 and A2 from the stage_offset
+# runs inside model_offset's samples (schematic stages).
+EXTRACTED = Measured(a1_offset=Spread(-0.406e-3, 1.257e-3), a2_offset=Spread(-0.591e-3, 1.672e-3),
+                     servo_residual=Spread(3.89e-6, 12.78e-6), input_current=Spread(-0.162e-12, 3.567e-12))
 
 
 def at_current_limit(measured):
@@ -278,7 +280,7 @@ def report(design=Design(), measured=Measured(), extracted=EXTRACTED):
               f"  {'input current at its limit':<36}{allotted * 1e3:9.2f} mV",
               f"  {'each term at its own 3 sigma':<36}{linear * 1e3:9.2f} mV"]
     _, drawn, _ = measured_offset_table(design, extracted)
-    lines.append(f"  {'servo on its extracted layout':<36}{drawn * 1e3:9.2f} mV")
+    lines.append(f"  {'sign-off run, extracted servo':<36}{drawn * 1e3:9.2f} mV")
 
     sigma = pole_zero_sigma_pct(design)
     lines += ["", "Pole-zero match", "", f"  sigma{sigma:10.3f} %", f"  3 sigma{3 * sigma:8.3f} %"]

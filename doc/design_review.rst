@@ -89,7 +89,7 @@ The table below lists every finding with its severity, its fix and its cover.
      - startup bench: ramps the whole channel and fails unless every common mode reaches vref.
 
 2. Review of the first built channel
-===================================
+====================================
 
 The channel as first built, with every leaf on transistors, was read as netlists and operating points and run on cases beyond its own benches: supply rejection with the servo holding the test offset, the mode servo_off = 1, two more corners, and a device-by-device headroom print. Each finding below was a failing case in simulation. The cover column names the bench or row that now holds the fix, and the figures after each fix are given in the README's results, from the sign-off run named there.
 
@@ -116,7 +116,7 @@ The channel as first built, with every leaf on transistors, was read as netlists
      - The input chopper pumped a DC current with a sigma of 4.3 pA over 30 samples into each servo input, about 18 mV at the output at 3 sigma.
      - high
      - The input chopper's switches are low-Vt NMOS of 0.42/0.15 um, whose threshold spread is the smaller, with minimum PMOS halves kept so that the quad passes the whole input range and its junction leakage stays balanced hot. In the layout every phase line runs across the whole switch row, so that each phase couples into both input nodes alike. On the schematic this meets the 3.5 pA that the error budget allots; on the extracted layout it does not (5.5 pA), and the rows stay open (AROS design failures, section 32).
-     - servo_offset bench over 30 samples, rows servo_input_current_a and servo_input_current_b (|mean| + 3 sigma at most 3.5 pA); error budget with the measured spreads.
+     - servo_offset bench over 30 samples, rows servo_input_current_a and servo_input_current_b (\|mean\| + 3 sigma at most 3.5 pA); error budget with the measured spreads.
    * - L4
      - The NMOS cascodes of the servo amplifier had 17 to 23 mV above vdsat at ff_hot, because their gate bias came from a diode deep in strong inversion, and the suppression fell from 82 dB at tt to 61 dB at ff_hot.
      - medium

@@ -166,11 +166,11 @@ A 10/2 um second stage in the servo amplifier raised the cascode room by 64 to 9
 32. Input current on the extracted layout
 =========================================
 
-The input current rows hold |mean| + 3 sigma of the DC current into each servo input at 3.5 pA, the value that the error budget allots. Three designs were run, each over the same 30 fixed-seed samples at tt:
+The input current rows hold \|mean\| + 3 sigma of the DC current into each servo input at 3.5 pA, the value that the error budget allots. Three designs were run, each over the same 30 fixed-seed samples at tt:
 
 - Minimum nfet_01v8 and pfet_01v8 halves (first cut): sigma 4.3 pA on the schematic.
-- Low-Vt NMOS halves alone: sigma 0.85 pA and |mean| + 3 sigma 2.6 pA on the schematic. It was not taken, because the specification calls for CMOS quads, and without the PMOS halves 29 pA of NMOS junction leakage flows into each input at 125 C.
-- Low-Vt NMOS with minimum PMOS halves: sigma 1.0 pA and |mean| + 3 sigma 3.05 pA on the schematic (`signoff sim` of 2026-12-20). On the first extracted layout the inputs took 16 to 18 pA of mean current, because the sb and cb phase lines stopped at their last PMOS gate and coupled unequally into gp and gn (0.077 against 0.022 fF). With every phase line run across the whole switch row the mean is -0.16 pA, but the sigma is 1.79 pA, so |mean| + 3 sigma is 5.5 pA (servo_core.toml run of 2026-12-20, extracted layout). Rerunning the three worst samples at reltol = 1e-5 moved them by less than 0.1 pA, so the spread is the circuit's and not the solver's.
+- Low-Vt NMOS halves alone: sigma 0.85 pA and \|mean\| + 3 sigma 2.6 pA on the schematic. It was not taken, because the specification calls for CMOS quads, and without the PMOS halves 29 pA of NMOS junction leakage flows into each input at 125 C.
+- Low-Vt NMOS with minimum PMOS halves: sigma 1.0 pA and \|mean\| + 3 sigma 3.05 pA on the schematic (`signoff sim` of 2026-12-20). On the first extracted layout the inputs took 16 to 18 pA of mean current, because the sb and cb phase lines stopped at their last PMOS gate and coupled unequally into gp and gn (0.077 against 0.022 fF). With every phase line run across the whole switch row the mean is -0.16 pA, but the sigma is 1.79 pA, so \|mean\| + 3 sigma is 5.5 pA (servo_core.toml run of 2026-12-20, extracted layout). Rerunning the three worst samples at reltol = 1e-5 moved them by less than 0.1 pA, so the spread is the circuit's and not the solver's.
 
 The rows stay open at their limit with these figures. The extracted sigma may be set by the phase edges, which the wiring slows (entry 27 shows that the sensitivity to the switch thresholds depends on the edge rate). That was not run, and a stronger last stage in each phase driver is the next attempt.
 
@@ -212,4 +212,4 @@ From 5 to 50 kHz the gain goes as R1/Rc, and Rc rises 0.34 %/K, so the stretch r
 40. Servo gain of the wrong sign in one mismatch sample
 =======================================================
 
-In the first 30-sample model_offset run (`signoff sim` of 2026-12-20), sample 16 stopped with a servo amplifier gain of -1.86e6. The chopped step run finds the gain from the input's move between two windows, about 2 uV for a gain of 1e5, and in that sample the residual offset moved by more than that over the output swing. The other 29 samples gave an output offset of |mean| + 3 sigma = 16.2 mV. model_offset now takes the averaged gain from the same run with the mismatch switched off (104.9 dB in sample 16), and keeps the sample's offsets and input currents.
+In the first 30-sample model_offset run (`signoff sim` of 2026-12-20), sample 16 stopped with a servo amplifier gain of -1.86e6. The chopped step run finds the gain from the input's move between two windows, about 2 uV for a gain of 1e5, and in that sample the residual offset moved by more than that over the output swing. The other 29 samples gave an output offset of \|mean\| + 3 sigma = 16.2 mV. model_offset now takes the averaged gain from the same run with the mismatch switched off (104.9 dB in sample 16), and keeps the sample's offsets and input currents.

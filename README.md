@@ -49,7 +49,7 @@ The channel's ports are listed below.
 
 ## 3. Results
 
-Every figure in this section comes from the sign-off run that CI made on a clean clone of commit 977f367 on 2026-12-20 (`bash .ci/run`, which ran `signoff run` on signoff/aros.toml and signoff/servo_core.toml). servo_core is simulated from its extracted layout (capacitance only) in every bench, and bias, input_stage and output_stage from their schematics, with junction areas and estimated wire loads on their ports. Corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V, 125 C, res and cap low). Mismatch rows use 30 fixed-seed samples at tt. That run ended SIGNOFF OPEN for aros, every failing row being on the pending list (section 6), and SIGNOFF PASS for servo_core.
+Every figure in this section comes from the sign-off run that CI made on a clean clone of commit 0a3b247 on 2026-12-20 (`bash .ci/run`, which ran `signoff run` on signoff/aros.toml and signoff/servo_core.toml), unless a table names another run. The datasheet, doc/datasheet.rst, gives the same figures with the modes, noise and curves. servo_core is simulated from its extracted layout (capacitance only) in every bench, and bias, input_stage and output_stage from their schematics, with junction areas and estimated wire loads on their ports. Corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V, 125 C, res and cap low). Mismatch rows use 30 fixed-seed samples at tt. That run ended SIGNOFF OPEN for aros, with 26 of 28 rows met and the two open rows on the pending list (section 6), and SIGNOFF PASS for servo_core. Its four planted faults were all caught.
 
 The table below lists each row of the specification with its figure at each corner.
 
@@ -57,7 +57,7 @@ The table below lists each row of the specification with its figure at each corn
 |---|---|---|---|---|---|
 | Offset suppression, worse chopper phase (dB) | >= 40 | 81.1 | 81.4 | 76.0 | extracted servo_core, schematic stages |
 | Servo residual offset, \|mean\| + 3 sigma (uV) | <= 100 | 42.2 | | | extracted servo_core (both configurations) |
-| Pole-zero match fz2 against fp1, \|mean\| + 3 sigma (%) | <= 2 | 0.61 | | | extracted servo_core, schematic stages |
+| Pole-zero match fz2 against fp1, \|mean\| + 3 sigma (%) | <= 2 | 0.86 | | | extracted servo_core, schematic stages |
 | Function at typical, transient against AC gain (%) | +-1 | -0.003 | | | extracted servo_core, schematic stages |
 | Function at every corner (%) | +-1 | -0.003 | -0.007 | -0.002 | extracted servo_core, schematic stages |
 | Phase margin, input stage differential (deg) | >= 55 | 88.2 | 92.2 | 84.6 | extracted servo_core, schematic stages |
@@ -69,11 +69,15 @@ The table below lists each row of the specification with its figure at each corn
 | Phase margin, servo amplifier common mode (deg) | >= 55 | 65.8 | 65.8 | 62.9 | extracted servo_core |
 | Bias current after supply ramps, lower of two (uA) | 3 to 30 | 10.0 | 6.9 | 14.8 | schematic bias, whole channel |
 | Supply current, chopper clocked (mA) | <= 1.8 | 0.628 | | | extracted servo_core, schematic stages |
-| Output offset on the model (mV) | <= 20 | not built | | | model |
-| High-pass corner on the model (Hz) | <= 20 | not built | | | model |
-| Model fx against transistors (%) | +-3 | not built | | | model |
-| Gain drift 5 to 50 kHz, stretch (%) | <= 2 | not built | | | model |
-| Logic bench, reset test, flow slack and routing | 0 failures, no negative slack | not in that run | | | logic |
+| Output offset, \|mean\| + 3 sigma (mV) | <= 20 | 17.1 | | | model with the measured offsets |
+| High-pass corner (Hz) | <= 20 | 13.4 | 11.1 | 16.0 | model, parameters from block runs |
+| Model fx against transistors (%) | +-3 | -0.06 | -0.04 | -0.05 | model and transistors |
+| Gain drift 5 to 50 kHz, stretch (%) | <= 2 | 28.1, missed | 27.9 | 28.3 | model |
+| Logic bench failures | 0 | 0 | | | RTL in Icarus |
+| Unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
+| Setup slack, worst of slow and fast, 5 % derate (ns) | >= 0 | 498.4 | | | OpenROAD flow, sky130hd |
+| Hold slack, worst of slow and fast, 5 % derate (ns) | >= 0 | 0.19 | | | OpenROAD flow, sky130hd |
+| Detailed-route violations | 0 | 0 | | | OpenROAD flow, sky130hd |
 
 Each phase margin is the worse of two operating points, 0 mV and the 10 mV test offset held by the servo. The project adds the rows below, which the review of the first build asked for (AROS design review, section 2).
 
@@ -83,20 +87,24 @@ Each phase margin is the worse of two operating points, 0 mV and the 10 mV test 
 | Supply rejection, input-referred, worst of 1, 10, 100 kHz and both phases (dB) | >= 80 | 116.8 | 116.4 | 115.9 | extracted servo_core, schematic stages |
 | Output stage gain against R4/R2 at 200 Hz (%) | +-1 | -0.19 | -0.24 | -0.23 | extracted servo_core, schematic stages |
 | fz2 against fp1 with no mismatch, coil at 25 C (%) | +-1.2 | -0.04 | 0.98 | -0.78 | extracted servo_core, schematic stages |
-| DC current into ina, \|mean\| + 3 sigma (pA) | +-3.5 | 5.52, missed | | | extracted servo_core |
-| DC current into inb, \|mean\| + 3 sigma (pA) | +-3.5 | 5.34, missed | | | extracted servo_core |
+| DC current into ina, \|mean\| + 3 sigma (pA) | +-3.5 | 5.42, missed | | | extracted servo_core |
+| DC current into inb, \|mean\| + 3 sigma (pA) | +-3.5 | 5.44, missed | | | extracted servo_core |
 
 The same run also gave the figures below, which no row holds. The servo_off park figure is the larger distance of the two servo outputs from vref with servo_off = 1 and the test offset applied, and the offset bench fails above 20 mV.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Servo residual offset, mean and sigma of 30 samples (uV) | 3.6, 12.9 | | |
-| DC current into ina, mean and sigma of 30 samples (pA) | -0.15, 1.79 | | |
-| DC current into inb, mean and sigma of 30 samples (pA) | 0.01, 1.78 | | |
+| Servo residual offset, mean and sigma of 30 samples (uV) | 3.9, 12.8 | | |
+| DC current into ina, mean and sigma of 30 samples (pA) | -0.13, 1.76 | | |
+| DC current into inb, mean and sigma of 30 samples (pA) | 0.03, 1.80 | | |
+| Output offset on the model, mean and sigma of 30 samples (mV) | -0.39, 5.58 | | |
+| Servo loop gain T(0) from the chopped run, model (dB) | 76.5 | 76.5 | 72.4 |
+| Crossover fx of the transistor channel (kHz) | 1.94 | 1.61 | 2.35 |
+| Supply current of the logic, flow's power estimate at 1.8 V (uA) | 0.7 | | |
 | Servo outputs from vref while parked, larger of the two (mV) | 0.59 | 0.81 | 1.04 |
 | Servo equilibrium in the channel against Vos Rfb/Rc (%) | -0.37 | | |
 
-The error budget (`make budget`) adds the measured spreads as |mean| + 3 sigma of the root-sum-square. With A1's and A2's offsets from stage_offset runs of the schematic stages and the servo's terms from this run, its 3-sigma output offset is 18.1 mV against the design target of 14 mV and the specification's 20 mV. With the servo's schematic spreads it is 12.0 mV. The input current sets the gap (section 6).
+The error budget (`make budget`) adds the measured spreads as |mean| + 3 sigma of the root-sum-square. With the spreads of this run (A1's and A2's offsets from the stage_offset runs inside model_offset, the servo's terms from servo_offset), its 3-sigma output offset is 18.4 mV against the design target of 14 mV, and 12.0 mV with the servo's schematic spreads. The input current sets the gap (section 6). The specification's row, which runs the model with each sample's measured offsets, gives 17.1 mV against 20 mV.
 
 ### 3.1 Release from servo_off
 
@@ -146,14 +154,16 @@ make channel
 make test
 ```
 
-The Makefile makes its own Python environment in build/venv from requirements.txt, so both commands work on a fresh clone. `make budget` prints the error budget, `make release` runs the servo_off release at each corner, `make crossed` runs the shortest benches at the crossed corners, `make layout` draws servo_core in Magic and `make layout-png` writes its picture, `make plots` draws the curves in doc/plots from the run folders of a finished sign-off, and `make equivalence BASE=commit` compares the schematics' netlists with those of an earlier commit in netgen.
+The Makefile makes its own Python environment in build/venv from requirements.txt, so both commands work on a fresh clone. `make budget` prints the error budget, `make release` runs the servo_off release at each corner, `make crossed` runs the shortest benches at the crossed corners, `make noise` runs the .noise estimate at each corner, `make layout` draws servo_core in Magic and `make layout-png` writes its picture, `make plots` draws the curves in doc/plots from the run folders of a finished sign-off, and `make equivalence BASE=commit` compares the schematics' netlists with those of an earlier commit in netgen.
 
 ## 5. Documents
 
-`doc/design_review.rst` holds the review of the plan, the review of the first built channel (L1 to L9), and the cover of each finding. `doc/failures.rst` keeps each design failure met on the way, with its cause and fix. `doc/plots` holds the curves that `make plots` draws.
+`doc/datasheet.rst` is the channel's datasheet. `doc/design_review.rst` holds the review of the plan, the review of the first built channel (L1 to L9), and the cover of each finding. `doc/failures.rst` keeps each design failure met on the way, with its cause and fix. `doc/plots` holds the curves that `make plots` draws from the sign-off run named in the datasheet (`make plots PLOTS_RUN=folder` takes another run's folder).
 
 ## 6. Open items
 
-The list in `signoff/pending` holds every row, cell and fault that is not built or not met, each with its reason. The Verilog-A model with its two benches and its planted fault, and the stretch row on the model, are not built yet.
+The list in `signoff/pending` holds every row, cell and fault that is not built or not met, each with its reason.
 
-The DC current that the input chopper moves into each servo input is not met on the extracted layout. Its rows hold |mean| + 3 sigma at 3.5 pA, the value that the error budget allots, and the run above gave 5.52 pA (ina) and 5.34 pA (inb), with a sigma of 1.8 pA. On the schematic the same design gives 3.05 pA. Three designs of the input chopper are recorded in AROS design failures, section 32, so the rows stay open with these figures. Through Rs the current reaches the output at about 1.4 mV per pA, and it lifts the error budget's 3-sigma output offset to 18.1 mV, above the design target of 14 mV and inside the specification's 20 mV. The locked output offset row will judge it on the model.
+The DC current that the input chopper moves into each servo input is not met on the extracted layout. Its rows hold |mean| + 3 sigma at 3.5 pA, the value that the error budget allots, and the run above gave 5.42 pA (ina) and 5.44 pA (inb), with a sigma of 1.8 pA. On the schematic the same design gives 3.05 pA. Three designs of the input chopper are recorded in AROS design failures, section 32, so the rows stay open with these figures. Through Rs the current reaches the output at about 1.4 mV per pA, and it lifts the error budget's 3-sigma output offset to 18.4 mV, above the design target of 14 mV. The specification's output offset row is met on the model at 17.1 mV.
+
+The stretch row gain_drift is unmet at 28 %, and the best that the kit's resistors allow is about 7 % (AROS design failures, section 39). Only servo_core is drawn.
