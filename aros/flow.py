@@ -18,7 +18,7 @@ KINDS = ("setup", "hold", "power")
 DERATE = ("set_timing_derate -early 0.95", "set_timing_derate -late 1.05")
 TIMEOUT = 3600
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER = logvalues.NUMBER
 SECTION = re.compile(r"^section (\w+)(?: (\w+))?$")
 SLACK_ROW = re.compile(rf"^(\S+)\s+({NUMBER})$")
 POWER_TOTAL = re.compile(rf"^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+{NUMBER}%$")

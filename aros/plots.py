@@ -33,7 +33,6 @@ MODEL_LEAST_HZ = 0.1
 GAIN_TOLERANCE = 0.005
 STATISTIC_TOLERANCE = 1e-6
 
-FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({logvalues.NUMBER})(?:\s+(?:at|from|to|targ|trig)\s*=.*)?\s*$")
 STATISTIC = re.compile(r"^(\w+), 3sigma of (\d+) samples$")
 UNITS = {"uV": "µV"}
 
@@ -73,17 +72,7 @@ def spec_row(rows, name):
 
 def log_figure(path, name):
     """The last value printed under name, as a plain print or a meas result."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"no log at {path}")
-    value = None
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match and match[1].lower() == name:
-            value = float(match[2])
-    if value is None:
-        raise BenchError(f"{path} lacks {name}")
-    return value
+    return logvalues.read(path, [name])[name]
 
 
 def read_sweep(path, columns):
