@@ -76,7 +76,7 @@ The table below lists every finding with its severity, its fix and its cover.
      - The logic runs in Icarus and draws nothing in the supply bench.
      - low
      - The logic's current comes from the flow's power report, stated as an estimate.
-     - flow bench: power_uw, the larger of the slow and fast corners' estimates (1.25 uW in its first run, about 0.7 uA).
+     - flow bench: power_uw, the larger of the slow and fast corners' estimates (1.25 uW in the sign-off run of 2026-12-20 on a clean clone of 0a3b247, about 0.7 uA).
    * - R12
      - The gain from 5 to 50 kHz goes as 1/Rc, which moves +28 % and -25 % over temperature.
      - low (stretch)

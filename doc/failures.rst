@@ -207,9 +207,14 @@ The model showed that A2's offset reaches the output at about 1.15, not the 1.11
 39. Gain drift against the coil's resistance
 ============================================
 
-From 5 to 50 kHz the gain goes as R1/Rc, and Rc rises 0.34 %/K, so the stretch row's 2 % needs R1 and R3 to rise about 0.34 %/K faster than R2. The model bench was rerun with R1 and R3 moved to each of the kit's resistors, with the temperature coefficients of AROS tool notes, Kit resistors in ngspice. The largest gain change over -40 to 125 C was 28 % with res_high_po (the built design), 23 % with res_generic_nw, 19 % with res_generic_nd, and 7.1 to 7.5 % with res_generic_m1 (6.7 to 7.1 % with R4 also in metal 1). Metal 1 at +0.32 %/K is the steepest resistor, and still falls short of the coil plus res_high_po's own coefficient in R2. Each 40 kohm metal resistor would be about 50 mm of minimum-width metal, and fHP, which goes as R1/Rfb, would reach about 19.9 Hz at ff_hot unless Rfb followed R1 into metal. No resistor was changed, and the row stays unmet at 28 %.
+From 5 to 50 kHz the gain goes as R1/Rc, and Rc rises 0.34 %/K, so the stretch row's 2 % needs R1 and R3 to rise about 0.34 %/K faster than R2. The model bench was rerun at the three corners on 2026-12-20 (`signoff sim`, model figures), with R1 and R3 moved to each of the kit's resistors and their temperature coefficients as ngspice models them. The largest gain change over -40 to 125 C was 28 % with res_high_po (the built design), 23 % with res_generic_nw, 19 % with res_generic_nd, and 7.1 to 7.5 % with res_generic_m1 (6.7 to 7.1 % with R4 also in metal 1). Metal 1 at +0.32 %/K is the steepest resistor, and still falls short of the coil plus res_high_po's own coefficient in R2. Each 40 kohm metal resistor would be about 50 mm of minimum-width metal, and fHP, which goes as R1/Rfb, would reach about 19.9 Hz at ff_hot unless Rfb followed R1 into metal. No resistor was changed, and the row stays unmet at 28 %.
 
 40. Servo gain of the wrong sign in one mismatch sample
 =======================================================
 
 In the first 30-sample model_offset run (`signoff sim` of 2026-12-20), sample 16 stopped with a servo amplifier gain of -1.86e6. The chopped step run finds the gain from the input's move between two windows, about 2 uV for a gain of 1e5, and in that sample the residual offset moved by more than that over the output swing. The other 29 samples gave an output offset of \|mean\| + 3 sigma = 16.2 mV. model_offset now takes the averaged gain from the same run with the mismatch switched off (104.9 dB in sample 16), and keeps the sample's offsets and input currents.
+
+41. Crossed corners unknown to the offset post
+==============================================
+
+The first `make crossed` run of 2026-12-20 gave no offset figure at any of the eight crossings, because the offset bench's post script looks its corner up by name in the error budget, which knew only the three locked corners. The budget now lists the crossings as well, and a test holds them equal to the crossed configuration. The rerun gave every offset figure.

@@ -1,6 +1,6 @@
 # AROS coil channel
 
-AROS is the coil channel of a hybrid magnetic current sensor, delivered as analog IP on SKY130 at 1.8 V. A pick-up coil next to a current rail gives an EMF proportional to dI/dt. The input stage holds the coil at a virtual ground and turns its current into a voltage, and the output stage integrates that voltage above the 2 kHz crossover fx, so the output follows the rail current from fx upward while the host's Hall path covers the band below. A chopped dual differential DC servo loop senses the DC voltage across R2, the resistor between the stages, and drives it to zero through Rfb into the input stage's summing nodes. Its chopped integrator acts as a DC-blocking capacitor far larger than any that fits on chip, which keeps the coil path's high-pass corner near 14 Hz and suppresses coil-path offset by more than 40 dB.
+AROS is the coil channel of a hybrid magnetic current sensor, delivered as analog IP on SKY130 at 1.8 V. A pick-up coil next to a current rail gives an EMF proportional to dI/dt. The input stage holds the coil at a virtual ground and turns its current into a voltage, and the output stage integrates that voltage above the 2 kHz crossover fx, so the output follows the rail current from fx upward while the host's Hall path covers the band below. A chopped dual differential DC servo loop senses the DC voltage across R2, the resistor between the stages, and drives it to zero through Rfb into the input stage's summing nodes. Its chopped integrator acts as a DC-blocking capacitor far larger than any that fits on chip, which keeps the coil path's high-pass corner near 13 Hz and suppresses coil-path offset by more than 75 dB at every corner (section 3).
 
 ## 1. Block diagram
 
