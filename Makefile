@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic model venv test signoff channel budget layout layout-png plots clean equivalence release crossed noise
+.PHONY: all netlists logic model venv test signoff channel budget layout layout-png plots clean equivalence release crossed noise results
 
 all: venv netlists logic model layout
 
@@ -124,6 +124,37 @@ crossed: all
 
 budget: venv
 	$(PYTHON) -m aros.budget
+
+# ----------------------------------------------------------------------------
+# Result record, committed
+# ----------------------------------------------------------------------------
+# Copies the tables of a finished sign-off run into doc/results, headed by the
+# commit and date of that run. RUN is the root of the clone that ran it, which
+# must be clean, so that the record belongs to one commit.
+RUN          ?= .
+RESULT_CONFS := $(notdir $(basename $(CONFIGS)))
+
+results:
+	@test -z "$$(git -C $(RUN) status --porcelain --untracked-files=no)" || (echo "$(RUN) has uncommitted changes"; exit 1)
+	@for config in $(RESULT_CONFS); do \
+	  for file in table.md values.csv; do \
+	    test -s $(RUN)/build/signoff/$$config/spec/$$file || { echo "no $$file from a sign-off of $$config in $(RUN)"; exit 1; }; \
+	  done; \
+	  grep -q '"verdict": *"\(PASS\|OPEN\|FAIL\)"' $(RUN)/build/signoff/$$config/report.json || { echo "$$config in $(RUN) is not a whole sign-off run"; exit 1; }; \
+	done
+	@commit=$$(git -C $(RUN) rev-parse --short=7 HEAD); \
+	for config in $(RESULT_CONFS); do \
+	  folder=$(RUN)/build/signoff/$$config; \
+	  day=$$(date -u -r $$folder/spec/table.md +%Y-%m-%d); \
+	  mkdir -p doc/results/$$config; \
+	  { echo "# Sign-off record of $$config"; echo; \
+	    echo "Commit $$commit, signed off on $$day in a clean clone. Written by make results from that run's spec/table.md; regenerate it, never edit it."; echo; \
+	    sed -n 's/.*"verdict": *"\([A-Z]*\)".*/Verdict: SIGNOFF \1/p' $$folder/report.json; echo; \
+	    cat $$folder/spec/table.md; } > doc/results/$$config/table.md; \
+	  { echo "# commit $$commit, signed off on $$day in a clean clone, written by make results"; \
+	    cat $$folder/spec/values.csv; } > doc/results/$$config/values.csv; \
+	  echo "doc/results/$$config from commit $$commit ($$day)"; \
+	done
 
 clean:
 	rm -rf build spec

@@ -49,7 +49,7 @@ The blocks are listed below.
    * - servo_core
      - Chopped folded-cascode servo amplifier with a Miller second stage, an input chopper and two current-domain output choppers, Cint = 73.4 pF MIM per side, and park switches across Cint.
    * - servo network
-     - Four Rs of 20 Mohm sense both R2, two Rfb of 310 kohm inject into the summing nodes.
+     - Four Rs of 20 Mohm sense both R2, two Rfb of 309 kohm inject into the summing nodes.
    * - bias
      - Constant-gm reference with start-up, three cascoded 10 uA sinks.
    * - chop_clock

@@ -9,7 +9,7 @@ AROS design review
 1. Result
 =========
 
-The plan was reviewed before any circuit was designed. Each failing case below was worked by hand in numbers against the plan (no simulation stands behind the figures in the table), fixed in the plan or the design, and tied to the bench or run that shows the fix. A second set of cases came later from a reading of the plan and the specification (S1 onward). No limit was eased.
+The plan was reviewed before any circuit was designed. Each failing case below was worked in numbers by arithmetic against the plan (no simulation stands behind the figures in the table), fixed in the plan or the design, and tied to the bench or run that shows the fix. A second set of cases came later from a reading of the plan and the specification (S1 onward). No limit was eased.
 
 The table below lists every finding with its severity, its fix and its cover.
 
@@ -30,7 +30,7 @@ The table below lists every finding with its severity, its fix and its cover.
    * - R2
      - With Rfb = 620 kohm the servo output needs 0.52 V per side for the 10 mV test offset at ss, -40 C, plus about 0.3 V for A1's own offset, against about 0.5 V of swing below vref.
      - high
-     - Rfb = 310 kohm and Cint = 73.4 pF per side keep fHP at 14 Hz and need 0.40 V per side for 10 mV plus a 5 mV A1 offset. The servo amplifier holds 80 dB with its outputs at vref +- 0.45 V at ss.
+     - Rfb = 309 kohm and Cint = 73.4 pF per side keep fHP at 14 Hz and need 0.40 V per side for 10 mV plus a 5 mV A1 offset. The servo amplifier holds 80 dB with its outputs at vref +- 0.45 V at ss.
      - offset bench: servo_swing_v and servo_margin_v; error budget swing table.
    * - R3
      - A1's noise gain of 5.13 and a 10 MHz unity-gain frequency pull fp1 about 5.5 % below fz2 with no mismatch, which alone fails the 2 % pole-zero row.

@@ -54,7 +54,7 @@ xu19 n19 b   vss sky130_fd_pr__res_high_po w=0.35 l=1005.3
 .ends rs_chain
 
 * ----------------------------------------------------------------------------
-* Rfb, 310 kohm
+* Rfb, 309 kohm
 * ----------------------------------------------------------------------------
 * 34 groups of five R1 units (1.82 kohm, 1.41 um res_high_po), 309 kohm, so
 * that Rfb tracks R1 in sheet, width and head resistance.

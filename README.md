@@ -145,7 +145,7 @@ servo_core is drawn by `layout/servo_core.tcl` in 596.6 by 302.7 um, shown below
 
 ## 4. Build and test
 
-The project needs ngspice, xschem, Icarus Verilog, Magic, netgen, KLayout, the OpenROAD flow under FLOW_HOME with its yosys and openroad, Python 3 with numpy, scipy, matplotlib and pytest, and the SKY130 kit under PDK_ROOT. It also needs `signoff`, the sign-off tool, which judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
+The project needs ngspice, xschem, Icarus Verilog, OpenVAF, Magic, netgen, KLayout, the OpenROAD flow under FLOW_HOME with its yosys and openroad, Python 3 with numpy, scipy, matplotlib and pytest, and the SKY130 kit under PDK_ROOT. It also needs `signoff`, the sign-off tool, which judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
 
 The first command builds the netlists and the logic and runs the channel at the typical corner. The second runs the tests and the whole sign-off.
 
