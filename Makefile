@@ -72,10 +72,14 @@ build/model.osdi: model/aros.va
 MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # Magic's own DRC count is printed for the designer; sign-off judges DRC and LVS
-layout: build/netlist/servo_core.spice layout/servo_core.tcl
+layout: build/layout/servo_core.gds
+	@cat build/layout/drc.txt
+
+# Drawn only when its sources change, so that two makes side by side never
+# write the same files
+build/layout/servo_core.gds: build/netlist/servo_core.spice layout/servo_core.tcl
 	@mkdir -p build
 	$(MAGIC) layout/servo_core.tcl > build/layout.log 2>&1
-	@cat build/layout/drc.txt
 
 # datasheet picture, committed
 layout-png: layout
@@ -97,13 +101,26 @@ plots: venv
 # ----------------------------------------------------------------------------
 test: all
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	$(MAKE) --no-print-directory signoff
+
+# The configurations run side by side on every core. The other runs fill the
+# cores that aros leaves idle in its checks without simulation and while its
+# last long runs end. Their reports follow aros's, from their logs.
+OTHERS := $(filter-out $(CONFIG),$(CONFIGS))
 
 signoff: all
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/log
+	status=0; others=; \
+	for config in $(OTHERS); do \
+	  signoff run $$config > build/log/$$(basename $$config .toml).log 2>&1 & others="$$others $$!"; done; \
+	signoff run $(CONFIG) || status=1; \
+	for pid in $$others; do wait $$pid || status=1; done; \
+	for config in $(OTHERS); do echo; cat build/log/$$(basename $$config .toml).log; done; \
+	exit $$status
 
+# A folder of its own, so that it may run beside the sign-off
 channel: all
-	signoff sim $(CONFIG) channel --corner tt
+	signoff sim $(CONFIG) channel --corner tt --out build/signoff/channel
 
 # Settling after servo_off is released, at each corner
 release: all

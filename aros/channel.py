@@ -9,7 +9,9 @@ from aros.logvalues import BenchError
 TONE = 20e3
 EMF_AMPLITUDE = 10e-3
 TEST_OFFSET = 10e-3
-WINDOW_START = 0.3e-3
+# The 2 kHz low-pass's start-up transient leaves about 0.02 % in the
+# amplitude after 0.1 ms
+WINDOW_START = 0.1e-3
 PERIODS = 8
 BALANCE_LIMIT = 0.2
 SERVO_TOLERANCE = 0.05

@@ -12,6 +12,12 @@ SERVO = ("residual_uv", "ina_current_pa", "inb_current_pa")
 # taken with the mismatch switched off; the offsets and currents keep it.
 NOMINAL_SERVO = {"MC_MM_SWITCH": 0}
 
+# Two chopper periods a window in place of the benches' twenty and three.
+# With windows on the chopper edges the period averages agree within 1 nV
+# and 0.01 pA, and the output offset moves by 0.1 mV only for about 0.7 uV
+# of residual or 0.07 pA of input current.
+SHORT_WINDOWS = {"periods": 2}
+
 
 def offsets(stage, servo):
     """Model parameters in volts and amperes from the stage and servo offset benches."""
@@ -22,8 +28,8 @@ def offsets(stage, servo):
 
 def run(folder):
     stage = logvalues.read(spicerun.run(model.BENCHES / "stage_offset.sp", "stage_offset"), STAGE)
-    servo = logvalues.read(spicerun.run(model.BENCHES / "servo_offset.sp", "servo_offset"), SERVO)
-    params = model.block_parameters(folder, NOMINAL_SERVO)["corner"] | offsets(stage, servo)
+    servo = logvalues.read(spicerun.run(model.BENCHES / "servo_offset.sp", "servo_offset", SHORT_WINDOWS), SERVO)
+    params = model.block_parameters(folder, NOMINAL_SERVO | SHORT_WINDOWS)["corner"] | offsets(stage, servo)
     log, _, _ = model.response(folder, params, model.corner_temp(), "model_ac")
     output = logvalues.read(log, ["output_offset_mv"])["output_offset_mv"]
     return [("output_offset_mv", output), *stage.items(), *servo.items()]

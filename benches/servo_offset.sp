@@ -38,10 +38,17 @@ bcurrentb currentb 0      v = i(vsenseb) * 1e12
 * at reltol 1e-5 and 20 ns steps; at 1e-4 they agree within 0.05 pA.
 .options gmin=1e-15 abstol=1e-15 chgtol=1e-18 reltol=1e-4
 
-* 10 periods of settling, then 20 whole periods averaged
-.tran 10n 300u 0 100n
-.meas tran residual_uv    avg v(residual) from=100u to=300u
-.meas tran ina_current_pa avg v(currenta) from=100u to=300u
-.meas tran inb_current_pa avg v(currentb) from=100u to=300u
+* One period of settling, then 20 whole periods averaged. Each window opens
+* and closes on a chopper edge, where ngspice always places a time point.
+* A boundary in mid-phase falls between time points and cuts a piece of the
+* chopped offset off the average, which moved it by up to 0.4 uV and 0.15 pA.
+* The period averages have settled within the first period.
+.param settle=12.5u periods=20
+.save v(residual) v(currenta) v(currentb)
+
+.tran 10n {settle + periods * 10u} 0 100n
+.meas tran residual_uv    avg v(residual) from={settle} to={settle + periods * 10u}
+.meas tran ina_current_pa avg v(currenta) from={settle} to={settle + periods * 10u}
+.meas tran inb_current_pa avg v(currentb) from={settle} to={settle + periods * 10u}
 
 .end

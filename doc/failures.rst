@@ -218,3 +218,21 @@ In the first 30-sample model_offset run (`signoff sim` of 2026-12-20), sample 16
 ==============================================
 
 The first `make crossed` run of 2026-12-20 gave no offset figure at any of the eight crossings, because the offset bench's post script looks its corner up by name in the error budget, which knew only the three locked corners. The budget now lists the crossings as well, and a test holds them equal to the crossed configuration. The rerun gave every offset figure.
+
+42. Averaging windows between time points
+=========================================
+
+The servo_offset and model_servo benches opened and closed their averaging windows in mid-phase (servo_offset from 100 to 300 us). A step there is up to 100 ns long, and ngspice's average runs from the first time point inside a window to the last, so each window lost a piece of one chopper phase, which carries the amplifier's 3.5 mV chopped offset. Sample 1 at tt, written out over 300 us, shows the size: single periods between such boundaries read from -56 to -4 uV, while each whole period from one chopper edge to the next reads 0.457 to 0.461 uV. Every window now opens and closes on a chopper edge, where the clock source places a time point. With such windows the period averages of that sample agree within 0.004 uV and 0.03 pA from the first period on, apart from one period near 275 us in which both currents fell by 1.7 pA. servo_offset therefore settles for one period instead of ten and still averages 20, and model_offset averages two periods in each of its servo runs.
+
+The old and new decks were run on the same three seeds at tt (`signoff sim` of 2026-12-20, extracted servo_core, servo_core.toml giving the same figures as aros.toml). The table below lists the figures.
+
+============================  ===============  ===============  ===============
+Figure                        Sample 1         Sample 2         Sample 3
+============================  ===============  ===============  ===============
+residual_uv, old / new        0.417 / 0.460    -7.219 / -6.859  0.365 / 0.055
+ina_current_pa, old / new     1.918 / 2.001    -0.350 / -0.239  1.102 / 1.238
+inb_current_pa, old / new     -2.108 / -2.022  0.099 / 0.218    -1.397 / -1.254
+output_offset_mv, old / new   2.722 / 2.727    -4.227 / -4.186  6.131 / 6.083
+============================  ===============  ===============  ===============
+
+Over the three samples \|mean\| + 3 sigma moved from 15.33 to 14.46 uV (residual), 4.34 to 4.42 pA (ina), 4.51 to 4.44 pA (inb) and 17.38 to 17.25 mV (output offset). The model bench's servo gain at tt, ss_cold and ff_hot stayed at 104.66, 104.69 and 99.95 dB.
