@@ -41,13 +41,13 @@ def corner_temp():
 # ----------------------------------------------------------------------------
 # Parameters from the block runs
 # ----------------------------------------------------------------------------
-def passives(log):
+def passives(log, tags=TAGS):
     """Resistors and capacitors per temperature tag; every one must be positive."""
-    values = logvalues.read(log, [f"{name}_{tag}" for tag in TAGS for name in PASSIVES])
+    values = logvalues.read(log, [f"{name}_{tag}" for tag in tags for name in PASSIVES])
     bad = [name for name, value in values.items() if not (math.isfinite(value) and value > 0)]
     if bad:
         raise BenchError(f"passives read non-positive: {', '.join(bad)}")
-    return {tag: {name: values[f"{name}_{tag}"] for name in PASSIVES} for tag in TAGS}
+    return {tag: {name: values[f"{name}_{tag}"] for name in PASSIVES} for tag in tags}
 
 
 def amplifiers(data):
@@ -81,19 +81,22 @@ def servo(values):
     return {"servo_gain": gain, "servo_input_g": step_current / step_in}
 
 
-def block_parameters(folder, servo_params=None):
+def block_parameters(folder, servo_params=None, drift=True):
     """Every model parameter except the offsets, per temperature tag.
 
     The servo's averaged gain comes from one chopped run at the corner; it
     sets the channel below a few hertz and leaves the drift band alone.
-    servo_params go to that run's deck.
+    servo_params go to that run's deck. Without drift only the corner's own
+    temperature is run.
     """
-    table = passives(spicerun.run(BENCHES / "model_passives.sp", "model_passives"))
-    spicerun.run(BENCHES / "model_gain.sp", "model_gain")
-    for tag in TAGS:
+    tags = TAGS if drift else TAGS[:1]
+    passes = None if drift else {"drift": 0}
+    table = passives(spicerun.run(BENCHES / "model_passives.sp", "model_passives", passes), tags)
+    spicerun.run(BENCHES / "model_gain.sp", "model_gain", passes)
+    for tag in tags:
         table[tag] |= amplifiers(logvalues.read_table(folder / f"model_gain_{tag}", 9))
     chopped = servo(logvalues.read(spicerun.run(BENCHES / "model_servo.sp", "model_servo", servo_params), SERVO_WINDOWS))
-    for tag in TAGS:
+    for tag in tags:
         table[tag] |= chopped
     return table
 

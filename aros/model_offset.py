@@ -29,7 +29,7 @@ def offsets(stage, servo):
 def run(folder):
     stage = logvalues.read(spicerun.run(model.BENCHES / "stage_offset.sp", "stage_offset"), STAGE)
     servo = logvalues.read(spicerun.run(model.BENCHES / "servo_offset.sp", "servo_offset", SHORT_WINDOWS), SERVO)
-    params = model.block_parameters(folder, NOMINAL_SERVO | SHORT_WINDOWS)["corner"] | offsets(stage, servo)
+    params = model.block_parameters(folder, NOMINAL_SERVO | SHORT_WINDOWS, drift=False)["corner"] | offsets(stage, servo)
     log, _, _ = model.response(folder, params, model.corner_temp(), "model_ac")
     output = logvalues.read(log, ["output_offset_mv"])["output_offset_mv"]
     return [("output_offset_mv", output), *stage.items(), *servo.items()]

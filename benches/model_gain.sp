@@ -5,11 +5,13 @@ AROS model bench: open-loop gains of A1 and A2 in their own feedback
 * A1 drives A2 through R2 and both close their own feedback, so each
 * amplifier works with the load that it has in the channel. Each open-loop
 * gain is its output over its input, both read across its summing nodes,
-* from the coil EMF, at the corner's temperature and at -40, 25 and 125 C.
+* from the coil EMF, at the corner's temperature and, unless drift = 0, at
+* -40, 25 and 125 C.
 * Ideal 1 F capacitors carry V1 to R2: without the servo, a mismatch run
 * would take A1's offset into A2 at a gain of 70 and clip it.
 
-.param vdd=1.8
+.param vdd=1.8 drift=1
+.csparam drift={drift}
 .include ../spice/coil.spice
 
 v_vdd    vdd        0 {vdd}
@@ -36,6 +38,9 @@ let index = 0
 foreach tag corner cold room hot
   let index = index + 1
   if index > 1
+    if drift = 0
+      break
+    end
     option temp = $temps[$&index]
   end
   op

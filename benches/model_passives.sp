@@ -8,9 +8,11 @@ AROS model bench: resistors and capacitors of the channel at three temperatures
 * C3 and Cint are read at 100 kHz from a node that only the capacitor ties
 * to the measuring source, C3 at the node between R3 and C3. The servo runs
 * (servo_off = 0), because parking it shorts its inputs to Vint. The first
-* pass is at the corner's own temperature, then -40, 25 and 125 C.
+* pass is at the corner's own temperature, then -40, 25 and 125 C unless
+* drift = 0.
 
-.param vdd=1.8
+.param vdd=1.8 drift=1
+.csparam drift={drift}
 .include ../spice/servo.spice
 
 v_vdd    vdd        0 {vdd}
@@ -58,6 +60,9 @@ let index = 0
 foreach tag corner cold room hot
   let index = index + 1
   if index > 1
+    if drift = 0
+      break
+    end
     option temp = $temps[$&index]
   end
   op

@@ -18,7 +18,9 @@ v_hold1 hold1    0 0
 v_hold0 hold0    0 0
 v_soffi servo_off_in 0 0
 
-.tran 20n 150u 0 20n
+* The clock's edges set a time point every 313 ns
+.save i(v_vdd) v(chop)
+.tran 20n 150u 0 100n
 .meas tran idd_a avg i(v_vdd) from=50u to=150u
 .meas tran idd_ma param='-idd_a * 1e3'
 .meas tran chop_mean avg v(chop) from=50u to=150u

@@ -154,6 +154,17 @@ def test_passives_by_tag(tmp_path):
     assert table["room"]["c3n"] == 28.4e-12
 
 
+def test_passives_of_one_tag_alone(tmp_path):
+    lines = passives_log(tmp_path / "all.log", r1p_corner=41e3).read_text().splitlines()
+    log = tmp_path / "run.log"
+    log.write_text("\n".join(line for line in lines if line.split()[0].endswith("_corner")) + "\n")
+    table = model.passives(log, ("corner",))
+    assert set(table) == {"corner"}
+    assert table["corner"]["r1p"] == 41e3
+    with pytest.raises(BenchError):
+        model.passives(log)
+
+
 def test_passives_refuse_missing_or_negative(tmp_path):
     log = passives_log(tmp_path / "run.log", rs_ap_cold=-2e7)
     with pytest.raises(BenchError):
