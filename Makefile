@@ -103,9 +103,9 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 
-# The configurations run side by side on every core. The other runs fill the
-# cores that aros leaves idle in its checks without simulation and while its
-# last long runs end. Their reports follow aros's, from their logs.
+# The configurations run side by side, each on every core, so that
+# servo_core's runs fill the cores that aros leaves idle while its last long
+# runs end. Their reports follow aros's, from their logs.
 OTHERS := $(filter-out $(CONFIG),$(CONFIGS))
 
 signoff: all
