@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # Makefile  AROS netlists, logic, layout, tests and sign-off
 # ----------------------------------------------------------------------------
-CELLS   := bias input_stage output_stage servo_core
+CELLS   := bias input_stage output_stage pole_zero servo_core
 XSCHEM  := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 CONFIG  := signoff/aros.toml
 CONFIGS := $(CONFIG) signoff/servo_core.toml
@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic model venv test signoff channel budget layout layout-png plots clean equivalence release crossed noise
+.PHONY: all netlists logic model venv test signoff channel budget layout layout-png plots clean equivalence release crossed noise channel-equivalence
 
 all: venv netlists logic model layout
 
@@ -148,3 +148,27 @@ equivalence: netlists
 	  grep -q "^Final result: Circuits match uniquely" build/equivalence/$$cell.out && \
 	    ! grep -q "Property errors were found" build/equivalence/$$cell.out || (echo "$$cell differs from $(BASE)"; exit 1); \
 	  echo "$$cell equals its netlist at $(BASE)"; done
+
+# ----------------------------------------------------------------------------
+# The channel with its leaves against an earlier commit (make channel-equivalence BASE=commit)
+# ----------------------------------------------------------------------------
+# Leaves that moved between cells are compared through the flattened channel.
+# Each side is the top level and the servo network with the leaves' netlists of
+# its own commit.
+channel-equivalence: netlists
+	@test -n "$(BASE)" || (echo "give BASE=commit"; exit 1)
+	rm -rf build/base && mkdir -p build/base build/equivalence
+	git archive $(BASE) Makefile cells spice xschemrc | tar -x -C build/base
+	cd build/base && for cell in $$(sed -n 's/^CELLS *:= *//p' Makefile); do \
+	  xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o build/netlist cells/$$cell.sch || exit 1; done
+	for side in base now; do \
+	  if [ $$side = base ]; then root=build/base; cells="$$(sed -n 's/^CELLS *:= *//p' build/base/Makefile)"; \
+	  else root=.; cells="$(CELLS)"; fi; \
+	  { cat $$root/spice/aros.spice $$root/spice/servo.spice; \
+	    for cell in $$cells; do sed 's/^\*\*\.\(subckt\|ends\)/.\1/' $$root/build/netlist/$$cell.spice; done; } \
+	    | grep -v '^\.include' > build/equivalence/aros.$$side.spice; done
+	netgen -batch lvs "build/equivalence/aros.base.spice aros" "build/equivalence/aros.now.spice aros" \
+	  $(NETGEN_SETUP) build/equivalence/aros.out > build/equivalence/aros.log
+	@grep -q "^Final result: Circuits match uniquely" build/equivalence/aros.out && \
+	  ! grep -q "Property errors were found" build/equivalence/aros.out || (echo "aros differs from $(BASE)"; exit 1)
+	@echo "aros with its leaves equals the channel at $(BASE)"

@@ -25,6 +25,7 @@ xcoil    sum_p sum_n emf coil
 c_link_p v1p a2_inp 1
 c_link_n v1n a2_inn 1
 xa2      a2_inp a2_inn vxp vxn out_p out_n vref ib_out vdd vss output_stage
+xpz      sum_p sum_n v1p v1n vxp vxn out_p out_n vss pole_zero
 c_load_p out_p vss 10p
 c_load_n out_n vss 10p
 r_load   out_p out_n 100k

@@ -26,7 +26,7 @@ v_a1_inn a1_inn 0 dc 0.70
 v_a1_op  a1_outp 0 dc 0.65 ac 1
 v_a1_on  a1_outn 0 dc 0.65 ac 1
 
-* Output stage, with the node between R3 and C3 held
+* Output stage
 xa2      a2_inp a2_inn a2_sump a2_sumn a2_outp a2_outn vref ib_out vdd vss output_stage
 v_a2_inp a2_inp 0 dc 0.65
 v_a2_inn a2_inn 0 dc 0.65
@@ -34,8 +34,11 @@ v_a2_sp  a2_sump 0 dc 0.70
 v_a2_sn  a2_sumn 0 dc 0.70
 v_a2_op  a2_outp 0 dc 0.75
 v_a2_on  a2_outn 0 dc 0.75
-v_a2_cp  xa2.c3_p 0 dc 0.70 ac 1
-v_a2_cn  xa2.c3_n 0 dc 0.70 ac 1
+
+* R1, C1, R3 and C3 between the stages' ports, the node between R3 and C3 held
+xpz      a1_inp a1_inn a1_outp a1_outn a2_sump a2_sumn a2_outp a2_outn vss pole_zero
+v_a2_cp  xpz.c3_p 0 dc 0.70 ac 1
+v_a2_cn  xpz.c3_n 0 dc 0.70 ac 1
 
 * Servo network, integrator nodes held
 xservo   s_v1p s_v1n s_vxp s_vxn s_sump s_sumn chop servo_off vref ib_servo vdd vss servo
@@ -65,8 +68,8 @@ foreach tag corner cold room hot
   let r1n_$tag = (v(a1_outp) - v(a1_inn)) / i(v_a1_inn)
   let r2p_$tag = (v(a2_inp) - v(a2_sump)) / -i(v_a2_inp)
   let r2n_$tag = (v(a2_inn) - v(a2_sumn)) / -i(v_a2_inn)
-  let r3p_$tag = (v(a2_outn) - v(xa2.c3_p)) / i(v_a2_cp)
-  let r3n_$tag = (v(a2_outp) - v(xa2.c3_n)) / i(v_a2_cn)
+  let r3p_$tag = (v(a2_outn) - v(xpz.c3_p)) / i(v_a2_cp)
+  let r3n_$tag = (v(a2_outp) - v(xpz.c3_n)) / i(v_a2_cn)
   let r4p_$tag = (v(a2_outn) - v(a2_sump)) / (i(v_a2_sp) + i(v_a2_inp))
   let r4n_$tag = (v(a2_outp) - v(a2_sumn)) / (i(v_a2_sn) + i(v_a2_inn))
   let rs_ap_$tag = (v(s_v1p) - v(xservo.ina)) / -i(v_s_v1p)

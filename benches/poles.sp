@@ -25,7 +25,7 @@ let coil_ohm = @r.xcoil.r_coil[resistance]
 print coil_ohm
 ac dec 40 1k 5meg
 let v1 = v(xdut.v1p) - v(xdut.v1n)
-let branch = v(xdut.xout.c3_p) - v(xdut.xout.c3_n) - v(xdut.vxp) + v(xdut.vxn)
+let branch = v(xdut.xpz.c3_p) - v(xdut.xpz.c3_n) - v(xdut.vxp) + v(xdut.vxn)
 let across = v(out_n) - v(out_p) - v(xdut.vxp) + v(xdut.vxn)
 wrdata poles_ac v1 branch across
 .endc

@@ -24,6 +24,7 @@ xcoil    coil_a sum_n emf coil
 
 * A2 from vref, loaded as in the channel
 xa2      a2_inp a2_inn vxp vxn out_p out_n vref ib_out vdd vss output_stage
+xpz      sum_p sum_n v1p v1n vxp vxn out_p out_n vss pole_zero
 v_a2     a2_inp vref 0
 r_a2     a2_inn vref 1m
 c_load_p out_p vss 10p

@@ -241,8 +241,7 @@ N 200 -600 200 -530 {lab=ao_p}
 N 200 -650 270 -650 {lab=ao_p}
 N 200 -600 130 -600 {lab=ao_p}
 N 330 -650 410 -650 {lab=zero_p}
-N 70 -600 -20 -600 {lab=outp}
-N -20 -600 -80 -600 {lab=outp}
+N 70 -600 -80 -600 {lab=outp}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 -800 0 0 {name=Msrcn
 W=160
@@ -302,53 +301,19 @@ N 2000 -600 2000 -530 {lab=ao_n}
 N 2000 -650 1930 -650 {lab=ao_n}
 N 2000 -600 2070 -600 {lab=ao_n}
 N 1870 -650 1790 -650 {lab=zero_n}
-N 2130 -600 2220 -600 {lab=outn}
-N 2220 -600 2280 -600 {lab=outn}
+N 2130 -600 2280 -600 {lab=outn}
 
-T {Feedback R1 and C1} 1010 -340 0 0 0.35 0.35 {}
+T {Summing nodes} 1010 -340 0 0 0.35 0.35 {}
+T {R1 and C1 of both sides are in pole_zero} 1010 -300 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 900 -200 2 0 {name=p1 lab=inp}
-C {sky130_fd_pr/res_high_po.sym} 1400 -300 0 0 {name=R1p[21:0]
-W=1.41
-L=6.69
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -300 0 0 {name=C1p[7:0] model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
-T {R1, 22 units of 1.82 kohm} 1180 -360 0 0 0.2 0.2 {}
-T {C1, 8 units of 3.55 pF} 1700 -300 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1400 -330 0 0 {name=l32 sig_type=std_logic lab=outn,r1_p[20:0]}
-C {devices/lab_pin.sym} 1400 -270 0 0 {name=l33 sig_type=std_logic lab=r1_p[20:0],inp}
-C {devices/lab_pin.sym} 1380 -300 0 0 {name=l34 sig_type=std_logic lab=vss}
 N 920 -800 960 -800 {lab=inp}
 N 960 -800 960 -200 {lab=inp}
 N 960 -200 900 -200 {lab=inp}
-N 960 -200 1600 -200 {lab=inp}
-N 1600 -200 1600 -270 {lab=inp}
-N 2220 -600 2220 -380 {lab=outn}
-N 2220 -380 1600 -380 {lab=outn}
-N 1600 -380 1600 -330 {lab=outn}
 
 C {devices/iopin.sym} 1300 0 0 0 {name=p2 lab=inn}
-C {sky130_fd_pr/res_high_po.sym} 400 -60 0 0 {name=R1n[21:0]
-W=1.41
-L=6.69
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -60 0 0 {name=C1n[7:0] model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
-T {matches R1p} 180 -120 0 0 0.2 0.2 {}
-T {matches C1p} 700 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 400 -90 0 0 {name=l35 sig_type=std_logic lab=outp,r1_n[20:0]}
-C {devices/lab_pin.sym} 400 -30 0 0 {name=l36 sig_type=std_logic lab=r1_n[20:0],inn}
-C {devices/lab_pin.sym} 380 -60 0 0 {name=l37 sig_type=std_logic lab=vss}
 N 1280 -800 1240 -800 {lab=inn}
 N 1240 -800 1240 0 {lab=inn}
 N 1240 0 1300 0 {lab=inn}
-N 1240 0 600 0 {lab=inn}
-N 600 0 600 -30 {lab=inn}
-N -20 -600 -20 -160 {lab=outp}
-N -20 -160 600 -160 {lab=outp}
-N 600 -160 600 -90 {lab=outp}
 
 T {Common-mode feedback} 2340 -1120 0 0 0.35 0.35 {}
 T {The loads mirror Mcmdiode, so the loop holds the output midpoint at vref.} 2340 -1080 0 0 0.2 0.2 {}

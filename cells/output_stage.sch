@@ -342,7 +342,7 @@ N 1950 -780 1870 -780 {lab=zero_n}
 N 2230 -700 2320 -700 {lab=outn}
 
 T {Input resistors and feedback} 1520 -400 0 0 0.35 0.35 {}
-T {R2 comes from the input, R4 and R3 with C3 in series from the opposite output} 1520 -365 0 0 0.2 0.2 {}
+T {R2 comes from the input and R4 from the opposite output. R3 and C3 are in pole_zero.} 1520 -365 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 900 -150 2 0 {name=p3 lab=sump}
 C {sky130_fd_pr/res_high_po.sym} 1500 -250 0 0 {name=R2p[21:0]
 W=1.41
@@ -356,32 +356,17 @@ L=137.86
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2200 -250 0 0 {name=R3p[22:0]
-W=1.41
-L=6.69
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -250 0 0 {name=C3p[7:0] model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
 T {R2, 22 units as R1} 1420 -315 0 0 0.2 0.2 {}
 T {R4, 20 units of 138 kohm} 1770 -315 0 0 0.2 0.2 {}
-T {R3, one unit longer than R1} 2120 -315 0 0 0.2 0.2 {}
-T {C3, same units as C1} 2360 -345 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1500 -280 0 0 {name=l36 sig_type=std_logic lab=inp,r2_p[20:0]}
 C {devices/lab_pin.sym} 1500 -220 0 0 {name=l37 sig_type=std_logic lab=r2_p[20:0],sump}
 C {devices/lab_pin.sym} 1480 -250 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1850 -280 0 0 {name=l39 sig_type=std_logic lab=outn,r4_p[18:0]}
 C {devices/lab_pin.sym} 1850 -220 0 0 {name=l40 sig_type=std_logic lab=r4_p[18:0],sump}
 C {devices/lab_pin.sym} 1830 -250 0 0 {name=l41 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2200 -280 0 0 {name=l42 sig_type=std_logic lab=outn,r3_p[21:0]}
-C {devices/lab_pin.sym} 2200 -220 0 0 {name=l43 sig_type=std_logic lab=r3_p[21:0],c3_p}
-C {devices/lab_pin.sym} 2180 -250 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2400 -280 0 0 {name=l45 sig_type=std_logic lab=c3_p}
 N 920 -900 960 -900 {lab=sump}
 N 960 -900 960 -150 {lab=sump}
 N 960 -150 900 -150 {lab=sump}
-N 960 -150 2400 -150 {lab=sump}
-N 2400 -150 2400 -220 {lab=sump}
 
 C {devices/iopin.sym} 1180 100 2 0 {name=p4 lab=sumn}
 C {sky130_fd_pr/res_high_po.sym} 1500 0 0 0 {name=R2n[21:0]
@@ -396,13 +381,6 @@ L=137.86
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2200 0 0 0 {name=R3n[22:0]
-W=1.41
-L=6.69
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=C3n[7:0] model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
 T {matches the p side} 1420 -65 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1500 -30 0 0 {name=l46 sig_type=std_logic lab=inn,r2_n[20:0]}
 C {devices/lab_pin.sym} 1500 30 0 0 {name=l47 sig_type=std_logic lab=r2_n[20:0],sumn}
@@ -410,15 +388,9 @@ C {devices/lab_pin.sym} 1480 0 0 0 {name=l48 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1850 -30 0 0 {name=l49 sig_type=std_logic lab=outp,r4_n[18:0]}
 C {devices/lab_pin.sym} 1850 30 0 0 {name=l50 sig_type=std_logic lab=r4_n[18:0],sumn}
 C {devices/lab_pin.sym} 1830 0 0 0 {name=l51 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2200 -30 0 0 {name=l52 sig_type=std_logic lab=outp,r3_n[21:0]}
-C {devices/lab_pin.sym} 2200 30 0 0 {name=l53 sig_type=std_logic lab=r3_n[21:0],c3_n}
-C {devices/lab_pin.sym} 2180 0 0 0 {name=l54 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2400 -30 0 0 {name=l55 sig_type=std_logic lab=c3_n}
 N 1280 -900 1240 -900 {lab=sumn}
 N 1240 -900 1240 100 {lab=sumn}
 N 1240 100 1180 100 {lab=sumn}
-N 1240 100 2400 100 {lab=sumn}
-N 2400 100 2400 30 {lab=sumn}
 
 T {Common-mode feedback} 2440 -1220 0 0 0.35 0.35 {}
 T {The sinks mirror Mcmdiode, so the loop holds the output midpoint at vref.} 2440 -1180 0 0 0.2 0.2 {}

@@ -8,6 +8,7 @@ xbias ib_in ib_out ib_servo vdd vss bias
 xin coil_p coil_n v1p v1n vref ib_in vdd vss input_stage
 xout v1p v1n vxp vxn out_p out_n vref ib_out vdd vss output_stage
 xservo v1p v1n vxp vxn coil_p coil_n chop servo_off vref ib_servo vdd vss servo
+xpz coil_p coil_n v1p v1n vxp vxn out_p out_n vss pole_zero
 
 * Estimated wire loads on the leaves' ports
 c_wire_coil_p coil_p vss 50f

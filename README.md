@@ -27,8 +27,9 @@ The leaf cells are xschem schematics, which are the sources and are edited direc
 | Block | Source | Content |
 |---|---|---|
 | bias | `cells/bias.sch` | constant-gm reference with start-up, three cascoded 10 uA sinks |
-| input_stage | `cells/input_stage.sch` | A1, fully differential two-stage Miller with CMFB; R1 = 22 units of 1.82 kohm, C1 = 8 MIM units (28.4 pF) |
-| output_stage | `cells/output_stage.sch` | A2, two-stage Miller with a folded-cascode first stage and its CMFB; R2 = 22 units, R3 = 23 units, C3 = C1, R4 = 2.76 Mohm |
+| input_stage | `cells/input_stage.sch` | A1, fully differential two-stage Miller with CMFB |
+| output_stage | `cells/output_stage.sch` | A2, two-stage Miller with a folded-cascode first stage and its CMFB; R2 = 22 units, R4 = 2.76 Mohm |
+| pole_zero | `cells/pole_zero.sch` | R1 and C1 of A1, R3 and C3 of A2, both sides in one leaf; R1 = 22 units of 1.82 kohm, C1 = 8 MIM units (28.4 pF), R3 = 23 units, C3 = C1 |
 | servo_core | `cells/servo_core.sch`, `layout/servo_core.tcl` | folded-cascode servo amplifier with a tracking cascode bias, input chopper, two current-domain output quads, Miller stage, CMFB, Cint = 73.4 pF MIM per side, park T-switches across Cint; drawn in Magic |
 | chopper, chopper_mbb | `cells/chopper*.sch` | CMOS cross-coupled switch quads with their own phase drivers: break-before-make at the servo inputs (low-Vt NMOS 0.42/0.15 um with minimum PMOS halves), make-before-break in the amplifier's current paths |
 | servo | `spice/servo.spice` | servo_core, four Rs of 20 Mohm and two Rfb of 309 kohm |
