@@ -344,10 +344,16 @@ N 2230 -700 2320 -700 {lab=outn}
 T {Input resistors and feedback} 1520 -400 0 0 0.35 0.35 {}
 T {R2 comes from the input and R4 from the opposite output. R3 and C3 are in pole_zero.} 1520 -365 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 900 -150 2 0 {name=p3 lab=sump}
-C {sky130_fd_pr/res_high_po.sym} 1500 -250 0 0 {name=R2p[21:0]
+C {sky130_fd_pr/res_high_po.sym} 1500 -250 0 0 {name=R2p[9:0]
 W=1.41
 L=6.69
 model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 1680 -250 0 0 {name=R2xp[3:0]
+W=1.41
+L=3.658
+model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1850 -250 0 0 {name=R4p[19:0]
@@ -356,11 +362,15 @@ L=137.86
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {R2, 22 units as R1} 1420 -315 0 0 0.2 0.2 {}
+T {R2, 10 units of 1.82 kohm} 1420 -315 0 0 0.2 0.2 {}
+T {R2x, 4 units of 5.45 kohm res_xhigh_po.\nIts negative coefficient in 55 % of R2\nholds the gain over temperature.} 1600 -400 0 0 0.2 0.2 {}
 T {R4, 20 units of 138 kohm} 1770 -315 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1500 -280 0 0 {name=l36 sig_type=std_logic lab=inp,r2_p[20:0]}
-C {devices/lab_pin.sym} 1500 -220 0 0 {name=l37 sig_type=std_logic lab=r2_p[20:0],sump}
+C {devices/lab_pin.sym} 1500 -280 0 0 {name=l36 sig_type=std_logic lab=inp,r2_p[8:0]}
+C {devices/lab_pin.sym} 1500 -220 0 0 {name=l37 sig_type=std_logic lab=r2_p[8:0],r2j_p}
 C {devices/lab_pin.sym} 1480 -250 0 0 {name=l38 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1680 -280 0 0 {name=l90 sig_type=std_logic lab=r2j_p,r2x_p[2:0]}
+C {devices/lab_pin.sym} 1680 -220 0 0 {name=l91 sig_type=std_logic lab=r2x_p[2:0],sump}
+C {devices/lab_pin.sym} 1660 -250 0 0 {name=l92 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1850 -280 0 0 {name=l39 sig_type=std_logic lab=outn,r4_p[18:0]}
 C {devices/lab_pin.sym} 1850 -220 0 0 {name=l40 sig_type=std_logic lab=r4_p[18:0],sump}
 C {devices/lab_pin.sym} 1830 -250 0 0 {name=l41 sig_type=std_logic lab=vss}
@@ -369,10 +379,16 @@ N 960 -900 960 -150 {lab=sump}
 N 960 -150 900 -150 {lab=sump}
 
 C {devices/iopin.sym} 1180 100 2 0 {name=p4 lab=sumn}
-C {sky130_fd_pr/res_high_po.sym} 1500 0 0 0 {name=R2n[21:0]
+C {sky130_fd_pr/res_high_po.sym} 1500 0 0 0 {name=R2n[9:0]
 W=1.41
 L=6.69
 model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 1680 0 0 0 {name=R2xn[3:0]
+W=1.41
+L=3.658
+model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1850 0 0 0 {name=R4n[19:0]
@@ -382,9 +398,12 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 T {matches the p side} 1420 -65 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1500 -30 0 0 {name=l46 sig_type=std_logic lab=inn,r2_n[20:0]}
-C {devices/lab_pin.sym} 1500 30 0 0 {name=l47 sig_type=std_logic lab=r2_n[20:0],sumn}
+C {devices/lab_pin.sym} 1500 -30 0 0 {name=l46 sig_type=std_logic lab=inn,r2_n[8:0]}
+C {devices/lab_pin.sym} 1500 30 0 0 {name=l47 sig_type=std_logic lab=r2_n[8:0],r2j_n}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1680 -30 0 0 {name=l93 sig_type=std_logic lab=r2j_n,r2x_n[2:0]}
+C {devices/lab_pin.sym} 1680 30 0 0 {name=l94 sig_type=std_logic lab=r2x_n[2:0],sumn}
+C {devices/lab_pin.sym} 1660 0 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1850 -30 0 0 {name=l49 sig_type=std_logic lab=outp,r4_n[18:0]}
 C {devices/lab_pin.sym} 1850 30 0 0 {name=l50 sig_type=std_logic lab=r4_n[18:0],sumn}
 C {devices/lab_pin.sym} 1830 0 0 0 {name=l51 sig_type=std_logic lab=vss}

@@ -218,3 +218,20 @@ In the first 30-sample model_offset run (`signoff sim` of 2026-12-20), sample 16
 ==============================================
 
 The first `make crossed` run of 2026-12-20 gave no offset figure at any of the eight crossings, because the offset bench's post script looks its corner up by name in the error budget, which knew only the three locked corners. The budget now lists the crossings as well, and a test holds them equal to the crossed configuration. The rerun gave every offset figure.
+
+42. R1 sized from the wrong resistor models
+===========================================
+
+The first metal share of R1 was sized from resistors measured in the kit's ngspice library file, where one R1 unit (res_high_po, 1.41 by 6.69 um) reads 1.780 kohm at 25 C. The benches load the kit's combined models, where the same unit reads 1.817 kohm, so R1 came out 1.6 % short and fp1 rose from 133.9 to 136.3 kHz at tt. The meander and R2's res_xhigh_po units were sized again from the resistances that the model bench prints (model_passives), and fp1 returned to 134.1 kHz.
+
+43. res_xhigh_po without its temperature coefficient
+====================================================
+
+With R1 at 86 % metal 1 and R2 at 55 % res_xhigh_po, the model bench gave a gain drift of 6.6 % at tt, 5.8 % at ss_cold and 7.3 % at ff_hot (`signoff sim` model of 2026-12-20), and the drift bench 6.4 % and -6.5 % on transistors at tt, against about 0.2 % from the kit's coefficients. R2 read 39.14, 39.59 and 40.50 kohm at -40, 25 and 125 C, so its res_xhigh_po share did not move at all. The combined models that `signoff` loads put the body's coefficient (tc1 -1.47e-3, tc2 2.7e-6) on the model card of a resistor whose value is an expression of its voltage, and ngspice drops it there, with `option temp` and with `.temp` alike. The head resistors, plain model resistors, keep theirs. The kit's ngspice library file gives the body its coefficient on the instance, which ngspice applies, and so the earlier figure of -0.12 %/K (AROS architecture, section 9.1) came from that file.
+
+The design keeps the kit's documented coefficient, because that is what the device does. A copy of the drift bench's tt run outside `signoff`, with each res_xhigh_po unit replaced by a plain resistor of its 25 C value carrying tc1 -1.4717e-3 and tc2 2.6185e-6 about 25 C (fitted to the library file's -40, 25 and 125 C values), gave +0.67 % at -40 C and -0.54 % at 125 C on transistors. A mix that passes with the flat model (R1 all metal 1, R2 all res_xhigh_po, +1.6 % and -1.1 % to first order) would drift by -8 % and +13 % with the documented coefficient, and no mix of the kit's resistors stays within 2 % under both readings (best 3.3 %, R1 all metal 1 and 55 % res_xhigh_po in R2). The stretch row and the transistor drift row stay open until the simulation carries the coefficient.
+
+44. res_xhigh_po overflow after a temperature step
+==================================================
+
+The drift bench's first run at tt stopped with "3.89925e+165, 2 out of range for ^" in R2's res_xhigh_po body at the 125 C point, after the -40 and 25 C points had converged. The first direct Newton step after `option temp` puts a huge voltage across the body, whose expression squares it. ngspice then recovered by gmin stepping, but the error line fails the run. The deck now sets `option noopiter`, so each operating point starts by gmin stepping, and R2's junction nodes are printed at each temperature and must lie inside the supply. The other benches, which set their temperature before the first operating point, showed no such error.
