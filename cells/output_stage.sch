@@ -350,9 +350,9 @@ L=6.69
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po.sym} 1680 -250 0 0 {name=R2xp[3:0]
-W=1.41
-L=3.658
+C {sky130_fd_pr/res_xhigh_po.sym} 1680 -250 0 0 {name=R2xp
+W=5.73
+L=61.79
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
@@ -363,13 +363,13 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 T {R2, 10 units of 1.82 kohm} 1420 -315 0 0 0.2 0.2 {}
-T {R2x, 4 units of 5.45 kohm res_xhigh_po.\nIts negative coefficient in 55 % of R2\nholds the gain over temperature.} 1600 -400 0 0 0.2 0.2 {}
+T {R2x, 21.8 kohm of res_xhigh_po, 55 % of R2.\nIts negative coefficient holds the gain over temperature.\nOne wide unit: the body's voltage term turns its resistance\nnegative beyond 9 / (1.3 Efac) V, about 360 V at this size.} 1600 -400 0 0 0.2 0.2 {}
 T {R4, 20 units of 138 kohm} 1770 -315 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1500 -280 0 0 {name=l36 sig_type=std_logic lab=inp,r2_p[8:0]}
 C {devices/lab_pin.sym} 1500 -220 0 0 {name=l37 sig_type=std_logic lab=r2_p[8:0],r2j_p}
 C {devices/lab_pin.sym} 1480 -250 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1680 -280 0 0 {name=l90 sig_type=std_logic lab=r2j_p,r2x_p[2:0]}
-C {devices/lab_pin.sym} 1680 -220 0 0 {name=l91 sig_type=std_logic lab=r2x_p[2:0],sump}
+C {devices/lab_pin.sym} 1680 -280 0 0 {name=l90 sig_type=std_logic lab=r2j_p}
+C {devices/lab_pin.sym} 1680 -220 0 0 {name=l91 sig_type=std_logic lab=sump}
 C {devices/lab_pin.sym} 1660 -250 0 0 {name=l92 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1850 -280 0 0 {name=l39 sig_type=std_logic lab=outn,r4_p[18:0]}
 C {devices/lab_pin.sym} 1850 -220 0 0 {name=l40 sig_type=std_logic lab=r4_p[18:0],sump}
@@ -385,9 +385,9 @@ L=6.69
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po.sym} 1680 0 0 0 {name=R2xn[3:0]
-W=1.41
-L=3.658
+C {sky130_fd_pr/res_xhigh_po.sym} 1680 0 0 0 {name=R2xn
+W=5.73
+L=61.79
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
@@ -401,8 +401,8 @@ T {matches the p side} 1420 -65 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1500 -30 0 0 {name=l46 sig_type=std_logic lab=inn,r2_n[8:0]}
 C {devices/lab_pin.sym} 1500 30 0 0 {name=l47 sig_type=std_logic lab=r2_n[8:0],r2j_n}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1680 -30 0 0 {name=l93 sig_type=std_logic lab=r2j_n,r2x_n[2:0]}
-C {devices/lab_pin.sym} 1680 30 0 0 {name=l94 sig_type=std_logic lab=r2x_n[2:0],sumn}
+C {devices/lab_pin.sym} 1680 -30 0 0 {name=l93 sig_type=std_logic lab=r2j_n}
+C {devices/lab_pin.sym} 1680 30 0 0 {name=l94 sig_type=std_logic lab=sumn}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1850 -30 0 0 {name=l49 sig_type=std_logic lab=outp,r4_n[18:0]}
 C {devices/lab_pin.sym} 1850 30 0 0 {name=l50 sig_type=std_logic lab=r4_n[18:0],sumn}

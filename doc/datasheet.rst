@@ -46,6 +46,8 @@ The blocks are listed below.
      - Fully differential two-stage Miller transimpedance stage with its own CMFB. R1 = 40 kohm and C1 = 28.4 pF per side set fp1 near 140 kHz.
    * - output_stage (A2)
      - Fully differential two-stage Miller stage with a folded-cascode first stage and its own CMFB. R2 = 40 kohm in, R4 = 2.76 Mohm in parallel with R3 + C3 back, so fx = 1 / (2 pi (R3 + R4) C3) and the zero fz2 cancels fp1.
+   * - pole_zero
+     - R1, C1, R3 and C3 of both sides in one leaf. R1 and R3 are 86 % metal 1 (0.14 um meander) and 14 % res_high_po, and R3 is longer than R1 by one trim segment. R2 is 55 % res_xhigh_po and 45 % res_high_po, so R1 / R2 rises with the coil's resistance.
    * - servo_core
      - Chopped folded-cascode servo amplifier with a Miller second stage, an input chopper and two current-domain output choppers, Cint = 73.4 pF MIM per side, and park switches across Cint.
    * - servo network
@@ -563,6 +565,7 @@ The items below are open in this release, each with its figure. signoff/pending 
 
 - The DC current that the input chopper moves into each servo input is 5.42 pA (ina) and 5.44 pA (inb) at \|mean\| + 3 sigma on the extracted layout, against the 3.5 pA that the error budget allots to it. The same design gives 3.05 pA on its schematic. Three designs of the input chopper are recorded in AROS design failures, section 32, and a stronger last stage in each phase driver is the next to try.
 - The error budget's 3-sigma output offset with the spreads of the sign-off run is 18.4 mV, against its design target of 14 mV. The specification's output offset row, on the model, is met at 17.1 mV against 20 mV.
-- The stretch row gain_drift is unmet at 28 %. The best that the kit's resistors allow is about 7 %, with R1 and R3 in metal 1 (AROS design failures, section 39).
+- The stretch row gain_drift and the transistor drift row are unmet. With the kit's documented coefficients the mix of metal 1 in R1 and R3 and res_xhigh_po in R2 holds the 5 to 50 kHz gain within 0.7 % at tt and 1.4 % at ff_hot, but the combined models that the benches load give res_xhigh_po no temperature coefficient, so the benches show 6 to 7.5 % (AROS design failures, section 43).
+- The kit's metal 1 resistor has no mismatch model, so the pole-zero match over 30 samples holds no mismatch of the metal share of R1 and R3.
 - The noise is an estimate from .noise with the choppers held (section 8), and is dominated by A1's load devices.
 - Only servo_core is drawn. The bias cell and the two stages are simulated from their schematics with estimated wire loads.

@@ -227,11 +227,11 @@ The first metal share of R1 was sized from resistors measured in the kit's ngspi
 43. res_xhigh_po without its temperature coefficient
 ====================================================
 
-With R1 at 86 % metal 1 and R2 at 55 % res_xhigh_po, the model bench gave a gain drift of 6.6 % at tt, 5.8 % at ss_cold and 7.3 % at ff_hot (`signoff sim` model of 2026-12-20), and the drift bench 6.4 % and -6.5 % on transistors at tt, against about 0.2 % from the kit's coefficients. R2 read 39.14, 39.59 and 40.50 kohm at -40, 25 and 125 C, so its res_xhigh_po share did not move at all. The combined models that `signoff` loads put the body's coefficient (tc1 -1.47e-3, tc2 2.7e-6) on the model card of a resistor whose value is an expression of its voltage, and ngspice drops it there, with `option temp` and with `.temp` alike. The head resistors, plain model resistors, keep theirs. The kit's ngspice library file gives the body its coefficient on the instance, which ngspice applies, and so the earlier figure of -0.12 %/K (AROS architecture, section 9.1) came from that file.
+With R1 at 86 % metal 1 and R2 at 55 % res_xhigh_po, the model bench gave a gain drift of 6.7 % at tt, 6.0 % at ss_cold and 7.5 % at ff_hot (`signoff sim` model of 2026-12-20), and the drift bench +6.4 % and -6.7 % on transistors at tt, against about 0.2 % from the kit's coefficients to first order. In the first of these runs R2 read 39.14, 39.59 and 40.50 kohm at -40, 25 and 125 C, which is its res_high_po share alone moving. The combined models that `signoff` loads put the body's coefficient (tc1 -1.47e-3, tc2 2.7e-6) on the model card of a resistor whose value is an expression of its voltage, and ngspice drops it there, with `option temp` and with `.temp` alike. The head resistors, plain model resistors, keep theirs. The kit's ngspice library file gives the body its coefficient on the instance, which ngspice applies, and so the earlier figure of -0.12 %/K (AROS architecture, section 9.1) came from that file.
 
-The design keeps the kit's documented coefficient, because that is what the device does. A copy of the drift bench's tt run outside `signoff`, with each res_xhigh_po unit replaced by a plain resistor of its 25 C value carrying tc1 -1.4717e-3 and tc2 2.6185e-6 about 25 C (fitted to the library file's -40, 25 and 125 C values), gave +0.67 % at -40 C and -0.54 % at 125 C on transistors. A mix that passes with the flat model (R1 all metal 1, R2 all res_xhigh_po, +1.6 % and -1.1 % to first order) would drift by -8 % and +13 % with the documented coefficient, and no mix of the kit's resistors stays within 2 % under both readings (best 3.3 %, R1 all metal 1 and 55 % res_xhigh_po in R2). The stretch row and the transistor drift row stay open until the simulation carries the coefficient.
+The design keeps the kit's documented coefficient, because that is what the device does. Copies of the drift bench's runs outside `signoff`, with R2's res_xhigh_po replaced by a plain resistor of its value at the corner carrying tc1 -1.4717e-3 and tc2 2.6185e-6 about 25 C (fitted to the library file's -40, 25 and 125 C values), gave +0.66 and -0.54 % at tt, -0.40 and +0.70 % at ss_cold, and +1.40 and -1.43 % at ff_hot on transistors (-40 and 125 C against 25 C). The res corners move the metal share, which sets the spread between corners. A mix that passes with the flat model (R1 all metal 1, R2 all res_xhigh_po, +1.6 % and -1.1 % to first order) would drift by -8 % and +13 % with the documented coefficient, and no mix of the kit's resistors stays within 2 % under both readings (best 3.3 %, R1 all metal 1 and 55 % res_xhigh_po in R2). The stretch row and the transistor drift row stay open until the simulation carries the coefficient.
 
-44. res_xhigh_po overflow after a temperature step
-==================================================
+44. res_xhigh_po operating points
+=================================
 
-The drift bench's first run at tt stopped with "3.89925e+165, 2 out of range for ^" in R2's res_xhigh_po body at the 125 C point, after the -40 and 25 C points had converged. The first direct Newton step after `option temp` puts a huge voltage across the body, whose expression squares it. ngspice then recovered by gmin stepping, but the error line fails the run. The deck now sets `option noopiter`, so each operating point starts by gmin stepping, and R2's junction nodes are printed at each temperature and must lie inside the supply. The other benches, which set their temperature before the first operating point, showed no such error.
+The body of the kit's res_xhigh_po is a resistor whose value is an expression of its own voltage, and that expression turns negative beyond about 9 / (1.3 Efac) volts, where Efac falls with the body's length. Its first form in R2, four units of 1.41 by 3.66 um in series, broke operating points in three ways. The drift bench's first direct Newton step at 125 C stopped with "3.89925e+165, 2 out of range for ^" in the body, and the offset bench did the same at tt. With every operating point started by gmin stepping (`option noopiter`), the offset bench at ss_cold overflowed inside dynamic gmin stepping and reported a singular matrix at the node between two units. One unit of 1.41 by 14.8 um cleared the errors, but then the offset bench found false operating points, -2.13 V across the outputs at tt with gmin stepping and 2.58 V with the servo parked at ss_cold without it. Source stepping left ss_cold to a transient operating point. R2's res_xhigh_po is now one unit of 5.73 by 61.8 um, which moves the negative branch to about 360 V, and the offset bench runs at the three corners with ngspice's own settings and no error (81.1, 82.2 and 76.0 dB). The drift bench keeps `option noopiter`, because its temperature steps start each operating point far from the last one, and it prints R2's junction nodes at each temperature, which must lie inside the supply.

@@ -28,8 +28,8 @@ The leaf cells are xschem schematics, which are the sources and are edited direc
 |---|---|---|
 | bias | `cells/bias.sch` | constant-gm reference with start-up, three cascoded 10 uA sinks |
 | input_stage | `cells/input_stage.sch` | A1, fully differential two-stage Miller with CMFB |
-| output_stage | `cells/output_stage.sch` | A2, two-stage Miller with a folded-cascode first stage and its CMFB; R2 = 22 units, R4 = 2.76 Mohm |
-| pole_zero | `cells/pole_zero.sch` | R1 and C1 of A1, R3 and C3 of A2, both sides in one leaf; R1 = 22 units of 1.82 kohm, C1 = 8 MIM units (28.4 pF), R3 = 23 units, C3 = C1 |
+| output_stage | `cells/output_stage.sch` | A2, two-stage Miller with a folded-cascode first stage and its CMFB; R2 = 40 kohm (10 res_high_po units of 1.82 kohm and one res_xhigh_po unit of 21.8 kohm, 5.73 by 61.8 um), R4 = 2.76 Mohm |
+| pole_zero | `cells/pole_zero.sch` | R1 and C1 of A1, R3 and C3 of A2, both sides in one leaf; R1 = 40 kohm (a 28.3 mm metal 1 meander, 0.14 um wide, and 3 res_high_po units), C1 = 8 MIM units (28.4 pF), R3 = R1 and the trim R3trim, C3 = C1; each meander simulated as a five-section RC ladder with its estimated capacitance to the substrate (0.22 pF) |
 | servo_core | `cells/servo_core.sch`, `layout/servo_core.tcl` | folded-cascode servo amplifier with a tracking cascode bias, input chopper, two current-domain output quads, Miller stage, CMFB, Cint = 73.4 pF MIM per side, park T-switches across Cint; drawn in Magic |
 | chopper, chopper_mbb | `cells/chopper*.sch` | CMOS cross-coupled switch quads with their own phase drivers: break-before-make at the servo inputs (low-Vt NMOS 0.42/0.15 um with minimum PMOS halves), make-before-break in the amplifier's current paths |
 | servo | `spice/servo.spice` | servo_core, four Rs of 20 Mohm and two Rfb of 309 kohm |
@@ -167,4 +167,4 @@ The list in `signoff/pending` holds every row, cell and fault that is not built 
 
 The DC current that the input chopper moves into each servo input is not met on the extracted layout. Its rows hold |mean| + 3 sigma at 3.5 pA, the value that the error budget allots, and the run above gave 5.42 pA (ina) and 5.44 pA (inb), with a sigma of 1.8 pA. On the schematic the same design gives 3.05 pA. Three designs of the input chopper are recorded in AROS design failures, section 32, so the rows stay open with these figures. Through Rs the current reaches the output at about 1.4 mV per pA, and it lifts the error budget's 3-sigma output offset to 18.4 mV, above the design target of 14 mV. The specification's output offset row is met on the model at 17.1 mV.
 
-The stretch row gain_drift is unmet at 28 %, and the best that the kit's resistors allow is about 7 % (AROS design failures, section 39). Only servo_core is drawn.
+The stretch row gain_drift and the transistor drift row are unmet. R1 and R3 rise with the coil's resistance through their metal 1 share, and R2's res_xhigh_po share carries the kit's negative coefficient, which holds the 5 to 50 kHz gain within 0.7 % at tt and 1.4 % at ff_hot with the kit's documented coefficients. The combined models that the benches load drop that coefficient, so the benches see R2 flat and a drift of 6 to 7.5 % (AROS design failures, section 43). The kit's metal 1 resistor has no mismatch model, so the pole-zero match over 30 samples holds no mismatch of R1's or R3's metal share. Only servo_core is drawn.
