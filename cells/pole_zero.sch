@@ -9,10 +9,9 @@ T {----------------------------------------------------------------
 pole_zero.sch  matched R1, C1, R3 and C3 of both sides
 ----------------------------------------------------------------} -300 -1020 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -280 -880 0 0 {name=p9 lab=vss}
-T {R1 and R3 are a metal 1 meander in series with res_high_po units. Metal 1 rises 0.32 %/K, so R1 / R2
-rises with the coil's resistance and the 5 to 50 kHz gain holds over temperature.
-Each meander is simulated as a ladder of five sections with its estimated capacitance to the substrate.
-The capacitors Cm* are that estimate, not devices, and the drawn leaf's extraction replaces them.} -300 -960 0 0 0.2 0.2 {}
+T {R1 and R3 are metal 1 meanders (0.32 %/K) in series with res_high_po units, so that R1 / R2 rises with the coil's resistance.
+The capacitors Cm* are each meander's estimated capacitance to the substrate, spread over five ladder sections.
+They are not devices, and the drawn leaf's extraction replaces them.} -300 -960 0 0 0.2 0.2 {}
 
 T {Input stage feedback, R1 and C1} 0 -840 0 0 0.35 0.35 {}
 C {devices/iopin.sym} -100 -500 2 0 {name=p1 lab=coil_p}
