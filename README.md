@@ -155,7 +155,7 @@ make channel
 make test
 ```
 
-The Makefile makes its own Python environment in build/venv from requirements.txt, so both commands work on a fresh clone. `make budget` prints the error budget, `make release` runs the servo_off release at each corner, `make crossed` runs the shortest benches at the crossed corners, `make noise` runs the .noise estimate at each corner, `make layout` draws servo_core in Magic and `make layout-png` writes its picture, `make plots` draws the curves in doc/plots from the run folders of a finished sign-off, and `make equivalence BASE=commit` compares the schematics' netlists with those of an earlier commit in netgen.
+The Makefile makes its own Python environment in build/venv from requirements.txt, so both commands work on a fresh clone. `make budget` prints the error budget, `make release` runs the servo_off release at each corner, `make crossed` runs the shortest benches at the crossed corners, `make noise` runs the .noise estimate at each corner, `make layout` draws servo_core in Magic and `make layout-png` writes its picture, `make plots` draws the curves in doc/plots from the run folders of a finished sign-off, `make equivalence BASE=commit` compares the schematics' netlists with those of an earlier commit in netgen, and `make channel-equivalence BASE=commit` compares the whole channel with its leaves, so that devices moved from one leaf to another are checked too.
 
 ## 5. Documents
 
