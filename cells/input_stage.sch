@@ -241,7 +241,8 @@ N 200 -600 200 -530 {lab=ao_p}
 N 200 -650 270 -650 {lab=ao_p}
 N 200 -600 130 -600 {lab=ao_p}
 N 330 -650 410 -650 {lab=zero_p}
-N 70 -600 -80 -600 {lab=outp}
+N 70 -600 -20 -600 {lab=outp}
+N -20 -600 -80 -600 {lab=outp}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 -800 0 0 {name=Msrcn
 W=160
@@ -301,7 +302,8 @@ N 2000 -600 2000 -530 {lab=ao_n}
 N 2000 -650 1930 -650 {lab=ao_n}
 N 2000 -600 2070 -600 {lab=ao_n}
 N 1870 -650 1790 -650 {lab=zero_n}
-N 2130 -600 2280 -600 {lab=outn}
+N 2130 -600 2220 -600 {lab=outn}
+N 2220 -600 2280 -600 {lab=outn}
 
 T {Summing nodes} 1010 -340 0 0 0.35 0.35 {}
 T {R1 and C1 of both sides are in pole_zero} 1010 -300 0 0 0.2 0.2 {}
