@@ -220,7 +220,7 @@ In the first 30-sample model_offset run (`signoff sim` of 2026-12-20), sample 16
 The first `make crossed` run of 2026-12-20 gave no offset figure at any of the eight crossings, because the offset bench's post script looks its corner up by name in the error budget, which knew only the three locked corners. The budget now lists the crossings as well, and a test holds them equal to the crossed configuration. The rerun gave every offset figure.
 
 42. Averaging windows between time points
-=========================================
+==================================
 
 The servo_offset and model_servo benches opened and closed their averaging windows in mid-phase (servo_offset from 100 to 300 us). A step there is up to 100 ns long, and ngspice's average runs from the first time point inside a window to the last, so each window lost a piece of one chopper phase, which carries the amplifier's 3.5 mV chopped offset. Sample 1 at tt, written out over 300 us, shows the size: single periods between such boundaries read from -56 to -4 uV, while each whole period from one chopper edge to the next reads 0.457 to 0.461 uV. Every window now opens and closes on a chopper edge, where the clock source places a time point. With such windows the period averages of that sample agree within 0.004 uV and 0.03 pA from the first period on, apart from one period near 275 us in which both currents fell by 1.7 pA. servo_offset therefore settles for one period instead of ten and still averages 20, and model_offset averages two periods in each of its servo runs.
 
@@ -236,3 +236,20 @@ output_offset_mv, old / new   2.722 / 2.727    -4.227 / -4.186  6.131 / 6.083
 ============================  ===============  ===============  ===============
 
 Over the three samples \|mean\| + 3 sigma moved from 15.33 to 14.46 uV (residual), 4.34 to 4.42 pA (ina), 4.51 to 4.44 pA (inb) and 17.38 to 17.25 mV (output offset). The model bench's servo gain at tt, ss_cold and ff_hot stayed at 104.66, 104.69 and 99.95 dB.
+=======
+43. R1 sized from the wrong resistor models
+===========================================
+
+The first metal share of R1 was sized from resistors measured in the kit's ngspice library file, where one R1 unit (res_high_po, 1.41 by 6.69 um) reads 1.780 kohm at 25 C. The benches load the kit's combined models, where the same unit reads 1.817 kohm, so R1 came out 1.6 % short and fp1 rose from 133.9 to 136.3 kHz at tt. The meander and R2's res_xhigh_po units were sized again from the resistances that the model bench prints (model_passives), and fp1 returned to 134.1 kHz.
+
+44. res_xhigh_po without its temperature coefficient
+====================================================
+
+With R1 at 86 % metal 1 and R2 at 55 % res_xhigh_po, the model bench gave a gain drift of 6.7 % at tt, 6.0 % at ss_cold and 7.5 % at ff_hot (`signoff sim` model of 2026-12-20), and the drift bench +6.4 % and -6.7 % on transistors at tt, against about 0.2 % from the kit's coefficients to first order. In the first of these runs R2 read 39.14, 39.59 and 40.50 kohm at -40, 25 and 125 C, which is its res_high_po share alone moving. The combined models that `signoff` loads put the body's coefficient (tc1 -1.47e-3, tc2 2.7e-6) on the model card of a resistor whose value is an expression of its voltage, and ngspice drops it there, with `option temp` and with `.temp` alike. The head resistors, plain model resistors, keep theirs. The kit's ngspice library file gives the body its coefficient on the instance, which ngspice applies, and so the earlier figure of -0.12 %/K (AROS architecture, section 9.1) came from that file.
+
+The design keeps the kit's documented coefficient, because that is what the device does. Copies of the drift bench's runs outside `signoff`, with R2's res_xhigh_po replaced by a plain resistor of its value at the corner carrying tc1 -1.4717e-3 and tc2 2.6185e-6 about 25 C (fitted to the library file's -40, 25 and 125 C values), gave +0.66 and -0.54 % at tt, -0.40 and +0.70 % at ss_cold, and +1.40 and -1.43 % at ff_hot on transistors (-40 and 125 C against 25 C). The res corners move the metal share, which sets the spread between corners. A mix that passes with the flat model (R1 all metal 1, R2 all res_xhigh_po, +1.6 % and -1.1 % to first order) would drift by -8 % and +13 % with the documented coefficient, and no mix of the kit's resistors stays within 2 % under both readings (best 3.3 %, R1 all metal 1 and 55 % res_xhigh_po in R2). The stretch row and the transistor drift row stay open until the simulation carries the coefficient.
+
+45. res_xhigh_po operating points
+=================================
+
+The body of the kit's res_xhigh_po is a resistor whose value is an expression of its own voltage, and that expression turns negative beyond about 9 / (1.3 Efac) volts, where Efac falls with the body's length. Its first form in R2, four units of 1.41 by 3.66 um in series, broke operating points in three ways. The drift bench's first direct Newton step at 125 C stopped with "3.89925e+165, 2 out of range for ^" in the body, and the offset bench did the same at tt. With every operating point started by gmin stepping (`option noopiter`), the offset bench at ss_cold overflowed inside dynamic gmin stepping and reported a singular matrix at the node between two units. One unit of 1.41 by 14.8 um cleared the errors, but then the offset bench found false operating points, -2.13 V across the outputs at tt with gmin stepping and 2.58 V with the servo parked at ss_cold without it. Source stepping left ss_cold to a transient operating point. R2's res_xhigh_po is now one unit of 5.73 by 61.8 um, which moves the negative branch to about 360 V, and the offset bench runs at the three corners with ngspice's own settings and no error (81.1, 82.2 and 76.0 dB). The drift bench keeps `option noopiter`, because its temperature steps start each operating point far from the last one, and it prints R2's junction nodes at each temperature, which must lie inside the supply.
