@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic model venv test signoff channel budget layout layout-png plots clean equivalence release crossed noise results channel-equivalence
+.PHONY: all netlists logic model venv test signoff channel budget layout layout-png plots clean equivalence release crossed noise results channel-equivalence drift-kit
 
 all: venv netlists logic model layout
 
@@ -101,6 +101,7 @@ plots: venv
 # ----------------------------------------------------------------------------
 test: all
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory drift-kit
 	$(MAKE) --no-print-directory signoff
 
 # The configurations run side by side, each on every core, so that
@@ -141,6 +142,12 @@ crossed: all
 
 budget: venv
 	$(PYTHON) -m aros.budget
+
+# The combined models that the sign-off loads drop res_xhigh_po's temperature
+# coefficient, so this runs the drift bench on the kit's own ngspice library,
+# which keeps it, and fails outside +-2 % at any of the three corners.
+drift-kit: netlists venv
+	$(PYTHON) -m aros.drift_kit --out build/drift_kit
 
 # ----------------------------------------------------------------------------
 # Result record, committed
