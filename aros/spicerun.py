@@ -27,11 +27,12 @@ def without_params(body, names):
     return PARAMS.sub(strip, body)
 
 
-def compose(deck, header, netlist, folder, params=None):
+def compose(deck, header, netlist, folder, params=None, control=()):
     """The deck with the run's models and cells, its includes made absolute, and the logic linked here.
 
     A later .param wins in ngspice, so the deck's own defaults of the header's
     parameters (vdd) are dropped, and params (name: value) replace the deck's.
+    The control lines go just before the deck's last .endc.
     """
     deck = Path(deck)
     lines = deck.read_text().split("\n")
@@ -55,18 +56,23 @@ def compose(deck, header, netlist, folder, params=None):
             flat = folder / Path(include[2]).name
             flat.write_text(text.replace("$ROOT/build/rtl/", "./").replace(str(ROOT) + "/build/rtl/", "./"))
             body = body.replace(include[0], include[1] + flat.name)
+    if control:
+        ends = [match.start() for match in re.finditer(r"(?im)^\.endc\b", body)]
+        if not ends:
+            raise BenchError(f"{deck.name} has no .endc for its control lines")
+        body = body[:ends[-1]] + "\n".join(control) + "\n" + body[ends[-1]:]
     assigned = [f".param {name}={value:.10g}" for name, value in params.items()]
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *assigned, body])
 
 
-def run(deck, name, params=None):
+def run(deck, name, params=None, control=()):
     """Run one deck in the sign-off run folder; return its log, or raise on any fault."""
     folder = Path(os.environ.get("SIGNOFF_DIR", ""))
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not (folder.is_dir() and header and netlist):
         raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set: run this through the sign-off tool")
     path = folder / f"{name}.sp"
-    path.write_text(compose(deck, header, netlist, folder, params))
+    path.write_text(compose(deck, header, netlist, folder, params, control))
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1800)
     log = folder / f"{name}.log"
     log.write_text(done.stdout + done.stderr)

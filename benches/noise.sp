@@ -2,10 +2,14 @@ AROS noise bench: small-signal noise estimate, choppers held
 * ----------------------------------------------------------------------------
 * noise.sp  output and input-referred noise from .noise
 * ----------------------------------------------------------------------------
-* ngspice has no periodic noise analysis, so this is an estimate: the
-* choppers are held in the crossed phase and the servo runs. The chopped
-* servo's folded noise and the switches' sampled noise are not in it.
-* The input is the coil EMF, so the coil's own resistor noise is included.
+* ngspice has no periodic noise analysis, so every figure here is an
+* estimate from .noise with the choppers held in the crossed phase and the
+* servo running. The chopped servo's folded noise and the switches' sampled
+* noise are not in it. The input is the coil EMF, so the coil's own resistor
+* noise is included.
+*
+* A one-point run at 20 kHz with a summary writes every noise generator's
+* output density to noise_20k, from which the post script ranks the devices.
 
 .param vdd=1.8 offset_v=0
 .include fixture.inc
@@ -19,6 +23,8 @@ v_soff  soff_src  0 0
 
 .control
 op
+
+* Spectrum
 noise v(out_p, out_n) v_emf dec 20 10 1meg
 setplot noise1
 let freq = real(frequency)
@@ -34,9 +40,18 @@ let out_uv_1k = onoise_spectrum[40] * 1e6
 print in_nv_100 in_nv_1k in_nv_10k out_uv_1k
 set wr_singlescale
 wrdata noise_density onoise_spectrum inoise_spectrum
+
+* Integrated output noise
 noise v(out_p, out_n) v_emf dec 20 10 100k 1
 setplot noise4
 let out_rms_uv = onoise_total * 1e6
 print out_rms_uv
+
+* Contributors at 20 kHz
+noise v(out_p, out_n) v_emf lin 1 20k 20k 1
+setplot noise5
+let in_nv_20k = inoise_spectrum * 1e9
+print in_nv_20k
+print all > noise_20k
 .endc
 .end

@@ -14,30 +14,6 @@ C {devices/iopin.sym} -280 -1220 0 0 {name=p8 lab=vss}
 
 T {Bias} -280 -1120 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -220 -1000 0 0 {name=Mbias
-W=20
-L=1
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-T {10 uA reference diode} -160 -960 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -200 -1030 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -200 -1000 0 1 {name=l2 sig_type=std_logic lab=vdd}
-C {devices/iopin.sym} -200 -900 1 0 {name=p6 lab=ib}
-N -200 -970 -200 -940 {lab=ib}
-N -200 -940 -200 -900 {lab=ib}
-N -200 -940 -260 -940 {lab=ib}
-N -260 -940 -260 -1000 {lab=ib}
-N -260 -1000 -240 -1000 {lab=ib}
-
-T {First stage} 880 -1120 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -1000 0 0 {name=Mtail
 W=40
 L=1
 nf=8
@@ -50,7 +26,31 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-T {20 uA tail, 2x ib} 1150 -960 0 0 0.2 0.2 {}
+T {10 uA reference diode, W/L 40 for low vdsat} -160 -960 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -200 -1030 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -200 -1000 0 1 {name=l2 sig_type=std_logic lab=vdd}
+C {devices/iopin.sym} -200 -900 1 0 {name=p6 lab=ib}
+N -200 -970 -200 -940 {lab=ib}
+N -200 -940 -200 -900 {lab=ib}
+N -200 -940 -260 -940 {lab=ib}
+N -260 -940 -260 -1000 {lab=ib}
+N -260 -1000 -240 -1000 {lab=ib}
+
+T {First stage} 880 -1120 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -1000 0 0 {name=Mtail
+W=240
+L=1
+nf=48
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+T {60 uA tail, 6x ib, low vdsat for ss_cold} 1150 -960 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1060 -1000 0 0 {name=l3 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1100 -1030 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1100 -1000 0 1 {name=l5 sig_type=std_logic lab=vdd}
@@ -62,9 +62,9 @@ N 880 -900 880 -830 {lab=tail}
 N 1320 -900 1320 -830 {lab=tail}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -800 0 1 {name=Minp
-W=40
+W=150
 L=2.5
-nf=4
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -75,9 +75,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -800 0 0 {name=Minn
-W=40
+W=150
 L=2.5
-nf=4
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -87,15 +87,15 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-T {100 um2 for offset, 10 uA} 700 -880 0 0 0.2 0.2 {}
-T {100 um2 for offset, 10 uA} 1360 -880 0 0 0.2 0.2 {}
+T {375 um2, 30 uA, gm well above the loads} 700 -880 0 0 0.2 0.2 {}
+T {375 um2, 30 uA, gm well above the loads} 1360 -880 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 880 -800 0 0 {name=l6 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1320 -800 0 1 {name=l7 sig_type=std_logic lab=tail}
 
 C {sky130_fd_pr/nfet_01v8.sym} 860 -500 0 0 {name=Mloadp
-W=16.5
-L=4
-nf=11
+W=23.25
+L=8
+nf=31
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -106,9 +106,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 -500 0 1 {name=Mloadn
-W=16.5
-L=4
-nf=11
+W=23.25
+L=8
+nf=31
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -118,8 +118,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-T {11 uA, W/L 4 keeps cm_mirror low} 700 -440 0 0 0.2 0.2 {}
-T {11 uA, W/L 4 keeps cm_mirror low} 1320 -440 0 0 0.2 0.2 {}
+T {31 uA, long for low gm and flicker} 700 -440 0 0 0.2 0.2 {}
+T {31 uA, long for low gm and flicker} 1320 -440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 840 -500 0 0 {name=l8 sig_type=std_logic lab=cm_mirror}
 C {devices/lab_pin.sym} 880 -500 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 880 -470 0 1 {name=l10 sig_type=std_logic lab=vss}
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 1320 -500 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 -470 0 0 {name=l13 sig_type=std_logic lab=vss}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 -800 0 0 {name=Mbleedp
-W=8
+W=16
 L=4
 nf=1
 mult=1
@@ -141,7 +141,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1520 -800 0 1 {name=Mbleedn
-W=8
+W=16
 L=4
 nf=1
 mult=1
@@ -184,9 +184,9 @@ N 1640 -500 1960 -500 {lab=mid_n}
 
 T {Second stage and compensation} 40 -920 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -800 0 1 {name=Msrcp
-W=160
+W=320
 L=1
-nf=32
+nf=64
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -209,7 +209,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -650 1 0 {name=Cmillerp model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -650 1 0 {name=Cmillerp model=cap_mim_m3_1 W=47.5 L=47.5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 300 -650 1 0 {name=Rzerop
 W=1.41
 L=5.3
@@ -223,7 +223,7 @@ model=res_generic_m1
 mult=1}
 T {80 uA, 8x ib} 280 -790 0 0 0.2 0.2 {}
 T {80 uA, gm near 1 mS} 140 -440 0 0 0.2 0.2 {}
-T {1.4 pF MIM for 10 MHz UGF} 440 -750 0 0 0.2 0.2 {}
+T {4.5 pF MIM keeps the 10 MHz UGF} 440 -750 0 0 0.2 0.2 {}
 T {1.5 kohm, zero past 1/gm2} 250 -720 0 0 0.2 0.2 {}
 T {loop break link} 40 -640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 240 -800 0 1 {name=l20 sig_type=std_logic lab=ib}
@@ -245,9 +245,9 @@ N 70 -600 -20 -600 {lab=outp}
 N -20 -600 -80 -600 {lab=outp}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 -800 0 0 {name=Msrcn
-W=160
+W=320
 L=1
-nf=32
+nf=64
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -270,7 +270,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 -650 3 1 {name=Cmillern model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 -650 3 1 {name=Cmillern model=cap_mim_m3_1 W=47.5 L=47.5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1900 -650 3 1 {name=Rzeron
 W=1.41
 L=5.3
@@ -284,7 +284,7 @@ model=res_generic_m1
 mult=1}
 T {80 uA, 8x ib} 1850 -790 0 0 0.2 0.2 {}
 T {80 uA, gm near 1 mS} 1960 -440 0 0 0.2 0.2 {}
-T {1.4 pF MIM for 10 MHz UGF} 1620 -750 0 0 0.2 0.2 {}
+T {4.5 pF MIM keeps the 10 MHz UGF} 1620 -750 0 0 0.2 0.2 {}
 T {1.5 kohm, zero past 1/gm2} 1810 -720 0 0 0.2 0.2 {}
 T {loop break link} 2060 -640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1960 -800 0 0 {name=l26 sig_type=std_logic lab=ib}
@@ -353,9 +353,9 @@ N 600 -160 600 -90 {lab=outp}
 T {Common-mode feedback} 2340 -1120 0 0 0.35 0.35 {}
 T {The loads mirror Mcmdiode, so the loop holds the output midpoint at vref.} 2340 -1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3080 -1000 0 0 {name=Mcmtail
-W=40
+W=240
 L=1
-nf=8
+nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -365,7 +365,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-T {20 uA CMFB tail, 2x ib} 3150 -960 0 0 0.2 0.2 {}
+T {60 uA CMFB tail, 6x ib} 3150 -960 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3060 -1000 0 0 {name=l38 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 3100 -1030 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3100 -1000 0 1 {name=l40 sig_type=std_logic lab=vdd}
@@ -402,16 +402,16 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-T {10 uA CM sense half} 3020 -750 0 0 0.2 0.2 {}
-T {10 uA reference half} 3240 -750 0 0 0.2 0.2 {}
+T {30 uA CM sense half} 3020 -750 0 0 0.2 0.2 {}
+T {30 uA reference half} 3240 -750 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3000 -800 0 1 {name=l41 sig_type=std_logic lab=cm_tail}
 C {devices/lab_pin.sym} 3200 -800 0 0 {name=l42 sig_type=std_logic lab=cm_tail}
 C {devices/lab_pin.sym} 3240 -800 0 1 {name=l43 sig_type=std_logic lab=vref}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2980 -500 0 0 {name=Mcmdiode
-W=15
-L=4
-nf=10
+W=22.5
+L=8
+nf=30
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -422,9 +422,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3220 -500 0 1 {name=Mcmdump
-W=15
-L=4
-nf=10
+W=22.5
+L=8
+nf=30
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -434,7 +434,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-T {10 uA, 10/11 of a load} 2920 -440 0 0 0.2 0.2 {}
+T {30 uA, 30/31 of a load, L 8 keeps its pole out} 2920 -440 0 0 0.2 0.2 {}
 T {copy of the mirror diode, equal Vds} 3140 -440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3000 -500 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3000 -470 0 1 {name=l45 sig_type=std_logic lab=vss}

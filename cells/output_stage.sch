@@ -16,30 +16,6 @@ C {devices/iopin.sym} -280 -1260 0 0 {name=p10 lab=vss}
 
 T {Bias} -280 -1220 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -220 -1100 0 0 {name=Mbias
-W=20
-L=1
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-T {10 uA reference diode} -160 -1060 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -200 -1130 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -200 -1100 0 1 {name=l2 sig_type=std_logic lab=vdd}
-C {devices/iopin.sym} -200 -1000 1 0 {name=p8 lab=ib}
-N -200 -1070 -200 -1040 {lab=ib}
-N -200 -1040 -200 -1000 {lab=ib}
-N -200 -1040 -260 -1040 {lab=ib}
-N -260 -1040 -260 -1100 {lab=ib}
-N -260 -1100 -240 -1100 {lab=ib}
-
-T {First stage, folded at the sinks} 600 -1220 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -1100 0 0 {name=Mtail
 W=40
 L=1
 nf=8
@@ -52,7 +28,31 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-T {20 uA tail, 2x ib} 1150 -1060 0 0 0.2 0.2 {}
+T {10 uA reference diode, W/L 40 for low vdsat} -160 -1060 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -200 -1130 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -200 -1100 0 1 {name=l2 sig_type=std_logic lab=vdd}
+C {devices/iopin.sym} -200 -1000 1 0 {name=p8 lab=ib}
+N -200 -1070 -200 -1040 {lab=ib}
+N -200 -1040 -200 -1000 {lab=ib}
+N -200 -1040 -260 -1040 {lab=ib}
+N -260 -1040 -260 -1100 {lab=ib}
+N -260 -1100 -240 -1100 {lab=ib}
+
+T {First stage, folded at the sinks} 600 -1220 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -1100 0 0 {name=Mtail
+W=80
+L=1
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+T {20 uA tail, 2x ib, W/L 80 for low vdsat} 1150 -1060 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1060 -1100 0 0 {name=l3 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1100 -1130 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1100 -1100 0 1 {name=l5 sig_type=std_logic lab=vdd}
@@ -64,9 +64,9 @@ N 880 -1000 880 -930 {lab=tail}
 N 1320 -1000 1320 -930 {lab=tail}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -900 0 1 {name=Minp
-W=40
-L=2.5
-nf=4
+W=100
+L=1
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -77,9 +77,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -900 0 0 {name=Minn
-W=40
-L=2.5
-nf=4
+W=100
+L=1
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -89,8 +89,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-T {100 um2 for offset, 10 uA} 700 -980 0 0 0.2 0.2 {}
-T {100 um2 for offset, 10 uA} 1360 -980 0 0 0.2 0.2 {}
+T {100 um2 for offset, 10 uA, low Vsg for the tail} 700 -980 0 0 0.2 0.2 {}
+T {100 um2 for offset, 10 uA, low Vsg for the tail} 1360 -980 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 880 -900 0 0 {name=l6 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1320 -900 0 1 {name=l7 sig_type=std_logic lab=tail}
 
@@ -222,9 +222,9 @@ N 1720 -450 2060 -450 {lab=mid_n}
 
 T {Second stage and compensation} -100 -1010 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -900 0 1 {name=Msrcp
-W=200
+W=400
 L=1
-nf=40
+nf=80
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -247,7 +247,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -780 1 0 {name=Cmillerp model=cap_mim_m3_1 W=39.5 L=39.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -780 1 0 {name=Cmillerp model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 220 -780 1 0 {name=Rzerop
 W=1.41
 L=21.2
@@ -259,9 +259,9 @@ W=1
 L=1
 model=res_generic_m1
 mult=1}
-T {100 uA into 10 pF load} -60 -850 0 0 0.2 0.2 {}
+T {100 uA into 10 pF load, 10x ib} -60 -850 0 0 0.2 0.2 {}
 T {100 uA, gm near 1.2 mS} 40 -390 0 0 0.2 0.2 {}
-T {3.1 pF MIM for 5 MHz UGF} 340 -880 0 0 0.2 0.2 {}
+T {2.2 pF MIM, crossover for 5 MHz current bandwidth} 340 -880 0 0 0.2 0.2 {}
 T {5 kohm, zero near 10 MHz lifts both margins} 150 -830 0 0 0.2 0.2 {}
 T {loop break link} -60 -740 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 140 -900 0 1 {name=l24 sig_type=std_logic lab=ib}
@@ -282,9 +282,9 @@ N 250 -780 330 -780 {lab=zero_p}
 N -30 -700 -120 -700 {lab=outp}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 -900 0 0 {name=Msrcn
-W=200
+W=400
 L=1
-nf=40
+nf=80
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -307,7 +307,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 -780 3 1 {name=Cmillern model=cap_mim_m3_1 W=39.5 L=39.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 -780 3 1 {name=Cmillern model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1980 -780 3 1 {name=Rzeron
 W=1.41
 L=21.2
@@ -319,9 +319,9 @@ W=1
 L=1
 model=res_generic_m1
 mult=1}
-T {100 uA into 10 pF load} 2135 -850 0 0 0.2 0.2 {}
+T {100 uA into 10 pF load, 10x ib} 2135 -850 0 0 0.2 0.2 {}
 T {100 uA, gm near 1.2 mS} 2040 -390 0 0 0.2 0.2 {}
-T {3.1 pF MIM for 5 MHz UGF} 1720 -880 0 0 0.2 0.2 {}
+T {2.2 pF MIM, crossover for 5 MHz current bandwidth} 1720 -880 0 0 0.2 0.2 {}
 T {5 kohm, zero near 10 MHz lifts both margins} 1810 -830 0 0 0.2 0.2 {}
 T {loop break link} 2140 -740 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2060 -900 0 0 {name=l30 sig_type=std_logic lab=ib}
@@ -423,9 +423,9 @@ N 2400 100 2400 30 {lab=sumn}
 T {Common-mode feedback} 2440 -1220 0 0 0.35 0.35 {}
 T {The sinks mirror Mcmdiode, so the loop holds the output midpoint at vref.} 2440 -1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3180 -1100 0 0 {name=Mcmtail
-W=40
+W=80
 L=1
-nf=8
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -447,9 +447,9 @@ N 3100 -1000 3100 -930 {lab=cm_tail}
 N 3300 -1000 3300 -930 {lab=cm_tail}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3080 -900 0 0 {name=Mcmsense
-W=40
+W=20
 L=2
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -460,9 +460,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3320 -900 0 1 {name=Mcmref
-W=40
+W=20
 L=2
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -472,7 +472,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-T {10 uA CM sense half} 3120 -850 0 0 0.2 0.2 {}
+T {10 uA CM sense half, narrow to slow the CM loop} 3120 -850 0 0 0.2 0.2 {}
 T {10 uA reference half} 3340 -850 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3100 -900 0 1 {name=l59 sig_type=std_logic lab=cm_tail}
 C {devices/lab_pin.sym} 3300 -900 0 0 {name=l60 sig_type=std_logic lab=cm_tail}
@@ -565,9 +565,9 @@ N 3000 -900 3060 -900 {lab=cm_sense}
 
 T {Cascode bias} 3540 -1220 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3580 -900 0 0 {name=Mcnb
-W=10
+W=20
 L=1
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -49,9 +49,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -900 -760 0 0 {name=MNcasbias
-L=4
-W=1
-nf=1
+L=2
+W=10
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -63,7 +63,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {5 uA into the PMOS cascode reference} -960 -990 0 0 0.2 0.2 {}
-T {long diode, mirrored into MNcasref} -960 -700 0 0 0.2 0.2 {}
+T {wide diode, weak inversion like MNcasref} -960 -700 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -880 -930 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} -880 -900 0 1 {name=l6 lab=vdd}
 C {devices/lab_pin.sym} -920 -900 0 0 {name=l7 lab=ib}
@@ -89,9 +89,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -700 -760 0 0 {name=MNcasref
-L=4
-W=1
-nf=1
+L=2
+W=10
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -103,7 +103,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {long diode, sets load Vsd} -760 -990 0 0 0.2 0.2 {}
-T {copy of the cascode diode} -760 -700 0 0 0.2 0.2 {}
+T {weak inversion, so vdsat stays under vbpc cold} -760 -700 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -680 -930 0 1 {name=l12 lab=vdd}
 C {devices/lab_pin.sym} -680 -900 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} -720 -900 0 0 {name=l14 lab=vbpc}

@@ -218,3 +218,28 @@ In the first 30-sample model_offset run (`signoff sim` of 2026-12-20), sample 16
 ==============================================
 
 The first `make crossed` run of 2026-12-20 gave no offset figure at any of the eight crossings, because the offset bench's post script looks its corner up by name in the error budget, which knew only the three locked corners. The budget now lists the crossings as well, and a test holds them equal to the crossed configuration. The rerun gave every offset figure.
+
+42. Input-stage noise from the loads
+====================================
+
+A .noise estimate at tt with the choppers held gave 95 nV/rtHz at 20 kHz, with 82 % of the output noise power from A1's two NMOS loads, mostly flicker, because their gm (133 uS) exceeded the input pair's (105 uS). The pair now runs at 30 uA per side as W/L 150/2.5 um (375 um2), and the loads are W/L 23.25/8 um at 31 uA with the CMFB diode matched to them at 30 uA. The Miller capacitors grew with the pair's gm so that A1's unity-gain frequency stays near 10 MHz. The estimate is 41 nV/rtHz at tt (`signoff sim` noise).
+
+43. Weak-inversion input pair against the pole-zero corners
+==========================================================
+
+A first cut put A1's pair in weak inversion (W/L 100/1 um at 20 uA), which gave 37.8 nV/rtHz at tt. Its gm then stopped tracking the constant-gm bias, so the fp1 shift spread over corners and fz2 against fp1 read -0.15 % at tt, 1.37 % at ss_cold and -1.72 % at ff_hot (`signoff sim` poles), outside the 1.2 % row. With the pair at the inversion level of the first design (W/L 150/2.5 um at 30 uA) the figures are back within the row.
+
+44. CMFB diode node with long loads
+===================================
+
+Loads of W/L 46.5/16 um put about 18 pF of gate capacitance on A1's CMFB diode node. Its pole fell near 2 MHz, under the common-mode crossover, and the common-mode loop kept only 22 degrees of phase margin at tt (`signoff sim` stability). The loads went to L = 8 um at the same W/L, a quarter of the area, and the common-mode pair back to W/L 40/2 um, which gives 64 to 65 degrees at the three corners. The loads' flicker noise rose by that step from 35 to 41 nV/rtHz at tt.
+
+45. Output-stage Miller capacitors for the bandwidth
+====================================================
+
+The coil path's current bandwidth was 2.0 MHz at ss_cold, set by A2's crossover. Cutting A2's Miller capacitors from 3.1 to 1.6 pF raised it to 18.6 MHz, but A2's common-mode loop kept only 46 degrees at ff_hot and the response peaked by 4.8 dB. With 2.2 pF, and A2's common-mode pair halved to W/L 20/2 um to slow that loop, the bandwidth is 9.3 MHz or more at every corner and A2's loops keep 64 degrees or more.
+
+46. Servo amplifier headroom at ss_cold
+=======================================
+
+MNcasref, the sink under the PMOS cascode reference, was in triode at every corner (-55 mV at tt, -87 mV at ss_cold). It is now W/L 10/2 um in weak inversion, as is the MNcasbias diode, and keeps 89 mV at ss_cold. At ss_cold the servo amplifier still leaves its tail 91 mV, its folded loads 95 mV and MNcasref 89 mV above vdsat, against 100 mV. The loads and MNcasref share vdd less the PMOS cascodes' Vsg, 0.37 V at ss_cold, which is 16 mV short of both margins with their vdsat, and the tail is set by the input common mode and the pair's Vsg. Lower-Vt cascodes and a lower current density in every ib mirror are the next steps, and both change the drawn servo_core.

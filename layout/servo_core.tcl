@@ -796,12 +796,12 @@ rect nwell [expr {$x_row - 1.7}] [expr {$y2 - 2.8}] [expr {$e + 1.7}] [expr {$tr
 # ----------------------------------------------------------------------------
 # MNoutn and MNoutp, 4 x 5 um each in ABBA, L 1 um, a dummy at each end;
 # the MNoutrep diode beside them, 2 x 4.5 um; MNcasref and the MNcasbias
-# diode, 1 um, L 4 um
+# diode, 2 x 5 um each in ABBA, L 2 um
 set y5 [expr {$trk(r1.rail) + 5.8}]
 row r5 vss $y5 5 {ao_n ao_p vbpc vbnm vbnd} {s1n s1p vbnm vbnd}
 set e [strip r5 n $x_row 5 1 {vss vss vss s1n ao_n s1n vss s1p ao_p s1p vss s1p ao_p s1p vss s1n ao_n s1n vss vss vss}]
 set e [strip r5 n [expr {$e + 1}] 4.5 1 {vss vbnd vbnd vbnd vss}]
-set e [strip r5 n [expr {$e + 2}] 1 4 {vbpc vbnm vss vbnm vbnm}]
+set e [strip r5 n [expr {$e + 2}] 5 2 {vbpc vbnm vss vbnm vbnm vbnm vss vbnm vbpc}]
 rail r5 psd [expr {$x_row - 0.5}] [expr {$e + 0.5}]
 ring psd [expr {$x_row - 1.3}] [expr {$y5 - 3.4}] [expr {$e + 1.3}] [expr {$trk(r5.rail) + 1.0}]
 set y_cc [expr {$trk(r5.rail) + 4.3}]
