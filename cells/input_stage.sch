@@ -377,9 +377,9 @@ N 3000 -900 3000 -830 {lab=cm_tail}
 N 3200 -900 3200 -830 {lab=cm_tail}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2980 -800 0 0 {name=Mcmsense
-W=40
+W=80
 L=2
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -390,9 +390,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3220 -800 0 1 {name=Mcmref
-W=40
+W=80
 L=2
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

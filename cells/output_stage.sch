@@ -247,7 +247,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -780 1 0 {name=Cmillerp model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -780 1 0 {name=Cmillerp model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 220 -780 1 0 {name=Rzerop
 W=1.41
 L=21.2
@@ -261,7 +261,7 @@ model=res_generic_m1
 mult=1}
 T {100 uA into 10 pF load, 10x ib} -60 -850 0 0 0.2 0.2 {}
 T {100 uA, gm near 1.2 mS} 40 -390 0 0 0.2 0.2 {}
-T {2.2 pF MIM, crossover for 5 MHz current bandwidth} 340 -880 0 0 0.2 0.2 {}
+T {2.3 pF MIM, crossover for 5 MHz current bandwidth} 340 -880 0 0 0.2 0.2 {}
 T {5 kohm, zero near 10 MHz lifts both margins} 150 -830 0 0 0.2 0.2 {}
 T {loop break link} -60 -740 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 140 -900 0 1 {name=l24 sig_type=std_logic lab=ib}
@@ -307,7 +307,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 -780 3 1 {name=Cmillern model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 -780 3 1 {name=Cmillern model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1980 -780 3 1 {name=Rzeron
 W=1.41
 L=21.2
@@ -321,7 +321,7 @@ model=res_generic_m1
 mult=1}
 T {100 uA into 10 pF load, 10x ib} 2135 -850 0 0 0.2 0.2 {}
 T {100 uA, gm near 1.2 mS} 2040 -390 0 0 0.2 0.2 {}
-T {2.2 pF MIM, crossover for 5 MHz current bandwidth} 1720 -880 0 0 0.2 0.2 {}
+T {2.3 pF MIM, crossover for 5 MHz current bandwidth} 1720 -880 0 0 0.2 0.2 {}
 T {5 kohm, zero near 10 MHz lifts both margins} 1810 -830 0 0 0.2 0.2 {}
 T {loop break link} 2140 -740 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2060 -900 0 0 {name=l30 sig_type=std_logic lab=ib}
@@ -447,9 +447,9 @@ N 3100 -1000 3100 -930 {lab=cm_tail}
 N 3300 -1000 3300 -930 {lab=cm_tail}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3080 -900 0 0 {name=Mcmsense
-W=20
+W=40
 L=2
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -460,9 +460,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3320 -900 0 1 {name=Mcmref
-W=20
+W=40
 L=2
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -472,7 +472,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-T {10 uA CM sense half, narrow to slow the CM loop} 3120 -850 0 0 0.2 0.2 {}
+T {10 uA CM sense half} 3120 -850 0 0 0.2 0.2 {}
 T {10 uA reference half} 3340 -850 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3100 -900 0 1 {name=l59 sig_type=std_logic lab=cm_tail}
 C {devices/lab_pin.sym} 3300 -900 0 0 {name=l60 sig_type=std_logic lab=cm_tail}

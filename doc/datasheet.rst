@@ -455,27 +455,31 @@ The estimates are listed below at each corner.
      - ss_cold
      - ff_hot
    * - Input-referred noise density at 100 Hz (nV/rtHz)
-     - 748
-     - 637
-     - 916
+     - 271
+     - 236
+     - 335
    * - Input-referred noise density at 1 kHz (nV/rtHz)
-     - 287
-     - 245
-     - 351
+     - 104
+     - 91.4
+     - 125
    * - Input-referred noise density at 10 kHz (nV/rtHz)
-     - 119
-     - 101
-     - 147
+     - 48.0
+     - 41.2
+     - 60.3
+   * - Input-referred noise density at 20 kHz (nV/rtHz)
+     - 41.1
+     - 34.9
+     - 52.6
    * - Output noise density at 1 kHz (uV/rtHz)
-     - 70.1
-     - 78.4
-     - 61.7
+     - 25.5
+     - 29.4
+     - 22.0
    * - Output noise, 10 Hz to 100 kHz (mV rms)
-     - 4.86
-     - 5.54
-     - 4.26
+     - 1.86
+     - 2.12
+     - 1.69
 
-The bench coil's own resistor noise is 18 nV/rtHz at 25 C, so the channel's noise dominates. At 1 kHz and tt, a device-by-device print of .noise gives about nine tenths of the output noise power to A1's two NMOS load devices, mostly their flicker noise, and most of the rest to A2's sinks and A1's input pair. A larger gate area in A1's loads is the lever, and no noise limit applies to this release.
+The bench coil's own resistor noise is 18 nV/rtHz at 25 C, and the passives together give about 22.5 nV/rtHz. The input_noise row holds the figure at 20 kHz and tt to 45 nV/rtHz. The noise bench ranks every device's share of the output noise power at 20 kHz. At tt, A1's two NMOS loads give 23 % each (mostly flicker noise), the coil's resistor 19 % and A1's input pair 6 % each.
 
 9. Supply rejection
 ===================
@@ -564,5 +568,6 @@ The items below are open in this release, each with its figure. signoff/pending 
 - The DC current that the input chopper moves into each servo input is 5.42 pA (ina) and 5.44 pA (inb) at \|mean\| + 3 sigma on the extracted layout, against the 3.5 pA that the error budget allots to it. The same design gives 3.05 pA on its schematic. Three designs of the input chopper are recorded in AROS design failures, section 32, and a stronger last stage in each phase driver is the next to try.
 - The error budget's 3-sigma output offset with the spreads of the sign-off run is 18.4 mV, against its design target of 14 mV. The specification's output offset row, on the model, is met at 17.1 mV against 20 mV.
 - The stretch row gain_drift is unmet at 28 %. The best that the kit's resistors allow is about 7 %, with R1 and R3 in metal 1 (AROS design failures, section 39).
-- The noise is an estimate from .noise with the choppers held (section 8), and is dominated by A1's load devices.
+- The noise is an estimate from .noise with the choppers held (section 8).
+- At ss_cold the servo amplifier's tail, folded loads and MNcasref keep 75 to 95 mV above vdsat, against the 100 mV of the headroom_margin row. Every tail, mirror and cascode of A1 and A2 keeps 107 mV or more (AROS design failures, section 46).
 - Only servo_core is drawn. The bias cell and the two stages are simulated from their schematics with estimated wire loads.

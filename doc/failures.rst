@@ -232,14 +232,19 @@ A first cut put A1's pair in weak inversion (W/L 100/1 um at 20 uA), which gave 
 44. CMFB diode node with long loads
 ===================================
 
-Loads of W/L 46.5/16 um put about 18 pF of gate capacitance on A1's CMFB diode node. Its pole fell near 2 MHz, under the common-mode crossover, and the common-mode loop kept only 22 degrees of phase margin at tt (`signoff sim` stability). The loads went to L = 8 um at the same W/L, a quarter of the area, and the common-mode pair back to W/L 40/2 um, which gives 64 to 65 degrees at the three corners. The loads' flicker noise rose by that step from 35 to 41 nV/rtHz at tt.
+Loads of W/L 46.5/16 um put about 18 pF of gate capacitance on A1's CMFB diode node. Its pole fell near 2 MHz, under the common-mode crossover, and the common-mode loop kept only 22 degrees of phase margin at tt (`signoff sim` stability). The loads went to L = 8 um at the same W/L, a quarter of the area, which gives 58 to 60 degrees at the three corners. A common-mode pair of W/L 40/2 um gave 64 to 65 degrees, but at 30 uA it left the CMFB tail 43 mV above vdsat at ss_cold, and V1's common mode settled 21 mV below vref after the supply ramps (`signoff sim` startup). The pair is W/L 80/2 um, and V1's common mode is within 5 mV. The loads' flicker noise rose by the step to L = 8 um from 35 to 41 nV/rtHz at tt.
 
 45. Output-stage Miller capacitors for the bandwidth
 ====================================================
 
-The coil path's current bandwidth was 2.0 MHz at ss_cold, set by A2's crossover. Cutting A2's Miller capacitors from 3.1 to 1.6 pF raised it to 18.6 MHz, but A2's common-mode loop kept only 46 degrees at ff_hot and the response peaked by 4.8 dB. With 2.2 pF, and A2's common-mode pair halved to W/L 20/2 um to slow that loop, the bandwidth is 9.3 MHz or more at every corner and A2's loops keep 64 degrees or more.
+The coil path's current bandwidth was 2.0 MHz at ss_cold, set by A2's crossover. Cutting A2's Miller capacitors from 3.1 to 1.6 pF raised it to 18.6 MHz, but A2's common-mode loop kept only 46 degrees at ff_hot and the response peaked by 4.8 dB. With 2.2 pF and A2's common-mode pair halved to W/L 20/2 um to slow that loop, the output common mode settled 27 mV below vref at ss_cold after the supply ramps, near the start-up bench's 30 mV limit, because the weaker pair and its starved tail could not hold it. With the pair back at W/L 40/2 um, 2.45 pF gave only 5.4 MHz at ss_cold. A2 now has 2.3 pF, which gives 6.8 MHz at ss_cold, 60 degrees or more in both of A2's loops, and an output common mode within 16 mV.
 
 46. Servo amplifier headroom at ss_cold
 =======================================
 
-MNcasref, the sink under the PMOS cascode reference, was in triode at every corner (-55 mV at tt, -87 mV at ss_cold). It is now W/L 10/2 um in weak inversion, as is the MNcasbias diode, and keeps 89 mV at ss_cold. At ss_cold the servo amplifier still leaves its tail 91 mV, its folded loads 95 mV and MNcasref 89 mV above vdsat, against 100 mV. The loads and MNcasref share vdd less the PMOS cascodes' Vsg, 0.37 V at ss_cold, which is 16 mV short of both margins with their vdsat, and the tail is set by the input common mode and the pair's Vsg. Lower-Vt cascodes and a lower current density in every ib mirror are the next steps, and both change the drawn servo_core.
+MNcasref, the sink under the PMOS cascode reference, was in triode at every corner (-55 mV at tt, -87 mV at ss_cold). It is now W/L 10/2 um in weak inversion, as is the MNcasbias diode, and keeps 89 mV at ss_cold. At ss_cold the servo amplifier still leaves its tail 75 mV, its folded loads 95 mV and MNcasref 89 mV above vdsat, against 100 mV. The loads and MNcasref share vdd less the PMOS cascodes' Vsg, 0.37 V at ss_cold, which is 16 mV short of both margins with their vdsat. The tail's room is set by the servo's input common mode and the pair's Vsg, and moves with V1's common mode (91 mV with V1 21 mV lower). Lower-Vt cascodes and a lower current density in every ib mirror are the next steps, and both change the drawn servo_core.
+
+47. Pole-zero match with mismatch at ss_cold
+============================================
+
+The new pole_zero_match_cold row runs the mismatch run at ss_cold. Its 30 fixed-seed samples gave fz2 against fp1 a mean of 1.01 % and a sigma of 0.34 %, so \|mean\| + 3 sigma is 2.02 % against 2 % (`signoff sim` poles at ss_cold with 30 samples). The mean is the nominal figure at ss_cold, where A1's bandwidth is lowest and its fp1 shift largest, and R3 is trimmed against the shift at tt. Moving the trim point between tt and ss_cold would centre the corners, and it belongs with the R3 trim against the meander's RC ladder. The row stays open with this figure.
