@@ -247,4 +247,4 @@ MNcasref, the sink under the PMOS cascode reference, was in triode at every corn
 47. Pole-zero match with mismatch at ss_cold
 ============================================
 
-The new pole_zero_match_cold row runs the mismatch run at ss_cold. Its 30 fixed-seed samples gave fz2 against fp1 a mean of 1.01 % and a sigma of 0.34 %, so \|mean\| + 3 sigma is 2.02 % against 2 % (`signoff sim` poles at ss_cold with 30 samples). The mean is the nominal figure at ss_cold, where A1's bandwidth is lowest and its fp1 shift largest, and R3 is trimmed against the shift at tt. Moving the trim point between tt and ss_cold would centre the corners, and it belongs with the R3 trim against the meander's RC ladder. The row stays open with this figure.
+The new pole_zero_match_cold row runs the mismatch run at ss_cold. Its 30 fixed-seed samples gave fz2 against fp1 a mean of 1.07 % and a sigma of 0.34 %, so \|mean\| + 3 sigma is 2.07 % against 2 % (`signoff sim` poles at ss_cold with 30 samples, final design). The first cut of the stages gave 2.02 %. The mean is the nominal figure at ss_cold, where A1's bandwidth is lowest and its fp1 shift largest, and R3 is trimmed against the shift at tt. Moving the trim point between tt and ss_cold would centre the corners, and it belongs with the R3 trim against the meander's RC ladder. The row stays open with this figure.
