@@ -457,27 +457,31 @@ The estimates are listed below at each corner.
      - ss_cold
      - ff_hot
    * - Input-referred noise density at 100 Hz (nV/rtHz)
-     - 748
-     - 637
-     - 916
+     - 271
+     - 236
+     - 335
    * - Input-referred noise density at 1 kHz (nV/rtHz)
-     - 287
-     - 245
-     - 351
+     - 104
+     - 91.4
+     - 125
    * - Input-referred noise density at 10 kHz (nV/rtHz)
-     - 119
-     - 101
-     - 147
+     - 48.0
+     - 41.2
+     - 60.3
+   * - Input-referred noise density at 20 kHz (nV/rtHz)
+     - 41.1
+     - 34.9
+     - 52.6
    * - Output noise density at 1 kHz (uV/rtHz)
-     - 70.1
-     - 78.4
-     - 61.7
+     - 25.5
+     - 29.4
+     - 22.0
    * - Output noise, 10 Hz to 100 kHz (mV rms)
-     - 4.86
-     - 5.54
-     - 4.26
+     - 1.86
+     - 2.12
+     - 1.69
 
-The bench coil's own resistor noise is 18 nV/rtHz at 25 C, so the channel's noise dominates. At 1 kHz and tt, a device-by-device print of .noise gives about nine tenths of the output noise power to A1's two NMOS load devices, mostly their flicker noise, and most of the rest to A2's sinks and A1's input pair. A larger gate area in A1's loads is the lever, and no noise limit applies to this release.
+The bench coil's own resistor noise is 18 nV/rtHz at 25 C, and the passives together give about 22.5 nV/rtHz. The input_noise row holds the figure at 20 kHz and tt to 45 nV/rtHz. The noise bench ranks every device's share of the output noise power at 20 kHz. At tt, A1's two NMOS loads give 23 % each (mostly flicker noise), the coil's resistor 19 % and A1's input pair 6 % each.
 
 9. Supply rejection
 ===================
@@ -567,5 +571,6 @@ The items below are open in this release, each with its figure. signoff/pending 
 - The error budget's 3-sigma output offset with the spreads of the sign-off run is 18.4 mV, against its design target of 14 mV. The specification's output offset row, on the model, is met at 17.1 mV against 20 mV.
 - The stretch row gain_drift and the transistor drift row are unmet. With the kit's documented coefficients the mix of metal 1 in R1 and R3 and res_xhigh_po in R2 holds the 5 to 50 kHz gain within 0.7 % at tt and 1.4 % at ff_hot, but the combined models that the benches load give res_xhigh_po no temperature coefficient, so the benches show 6 to 7.5 % (AROS design failures, section 44).
 - The kit's metal 1 resistor has no mismatch model, so the pole-zero match over 30 samples holds no mismatch of the metal share of R1 and R3.
-- The noise is an estimate from .noise with the choppers held (section 8), and is dominated by A1's load devices.
+- The noise is an estimate from .noise with the choppers held (section 8).
+- At ss_cold the servo amplifier's tail, folded loads and MNcasref keep 75 to 95 mV above vdsat, against the 100 mV of the headroom_margin row. Every tail, mirror and cascode of A1 and A2 keeps 107 mV or more (AROS design failures, section 50).
 - Only servo_core is drawn. The bias cell and the two stages are simulated from their schematics with estimated wire loads.

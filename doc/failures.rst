@@ -220,7 +220,7 @@ In the first 30-sample model_offset run (`signoff sim` of 2026-12-20), sample 16
 The first `make crossed` run of 2026-12-20 gave no offset figure at any of the eight crossings, because the offset bench's post script looks its corner up by name in the error budget, which knew only the three locked corners. The budget now lists the crossings as well, and a test holds them equal to the crossed configuration. The rerun gave every offset figure.
 
 42. Averaging windows between time points
-==================================
+=========================================
 
 The servo_offset and model_servo benches opened and closed their averaging windows in mid-phase (servo_offset from 100 to 300 us). A step there is up to 100 ns long, and ngspice's average runs from the first time point inside a window to the last, so each window lost a piece of one chopper phase, which carries the amplifier's 3.5 mV chopped offset. Sample 1 at tt, written out over 300 us, shows the size: single periods between such boundaries read from -56 to -4 uV, while each whole period from one chopper edge to the next reads 0.457 to 0.461 uV. Every window now opens and closes on a chopper edge, where the clock source places a time point. With such windows the period averages of that sample agree within 0.004 uV and 0.03 pA from the first period on, apart from one period near 275 us in which both currents fell by 1.7 pA. servo_offset therefore settles for one period instead of ten and still averages 20, and model_offset averages two periods in each of its servo runs.
 
@@ -236,7 +236,7 @@ output_offset_mv, old / new   2.722 / 2.727    -4.227 / -4.186  6.131 / 6.083
 ============================  ===============  ===============  ===============
 
 Over the three samples \|mean\| + 3 sigma moved from 15.33 to 14.46 uV (residual), 4.34 to 4.42 pA (ina), 4.51 to 4.44 pA (inb) and 17.38 to 17.25 mV (output offset). The model bench's servo gain at tt, ss_cold and ff_hot stayed at 104.66, 104.69 and 99.95 dB.
-=======
+
 43. R1 sized from the wrong resistor models
 ===========================================
 
@@ -253,3 +253,33 @@ The design keeps the kit's documented coefficient, because that is what the devi
 =================================
 
 The body of the kit's res_xhigh_po is a resistor whose value is an expression of its own voltage, and that expression turns negative beyond about 9 / (1.3 Efac) volts, where Efac falls with the body's length. Its first form in R2, four units of 1.41 by 3.66 um in series, broke operating points in three ways. The drift bench's first direct Newton step at 125 C stopped with "3.89925e+165, 2 out of range for ^" in the body, and the offset bench did the same at tt. With every operating point started by gmin stepping (`option noopiter`), the offset bench at ss_cold overflowed inside dynamic gmin stepping and reported a singular matrix at the node between two units. One unit of 1.41 by 14.8 um cleared the errors, but then the offset bench found false operating points, -2.13 V across the outputs at tt with gmin stepping and 2.58 V with the servo parked at ss_cold without it. Source stepping left ss_cold to a transient operating point. R2's res_xhigh_po is now one unit of 5.73 by 61.8 um, which moves the negative branch to about 360 V, and the offset bench runs at the three corners with ngspice's own settings and no error (81.1, 82.2 and 76.0 dB). The drift bench keeps `option noopiter`, because its temperature steps start each operating point far from the last one, and it prints R2's junction nodes at each temperature, which must lie inside the supply.
+
+46. Input-stage noise from the loads
+====================================
+
+A .noise estimate at tt with the choppers held gave 95 nV/rtHz at 20 kHz, with 82 % of the output noise power from A1's two NMOS loads, mostly flicker, because their gm (133 uS) exceeded the input pair's (105 uS). The pair now runs at 30 uA per side as W/L 150/2.5 um (375 um2), and the loads are W/L 23.25/8 um at 31 uA with the CMFB diode matched to them at 30 uA. The Miller capacitors grew with the pair's gm so that A1's unity-gain frequency stays near 10 MHz. The estimate is 41 nV/rtHz at tt (`signoff sim` noise).
+
+47. Weak-inversion input pair against the pole-zero corners
+===========================================================
+
+A first cut put A1's pair in weak inversion (W/L 100/1 um at 20 uA), which gave 37.8 nV/rtHz at tt. Its gm then stopped tracking the constant-gm bias, so the fp1 shift spread over corners and fz2 against fp1 read -0.15 % at tt, 1.37 % at ss_cold and -1.72 % at ff_hot (`signoff sim` poles), outside the 1.2 % row. With the pair at the inversion level of the first design (W/L 150/2.5 um at 30 uA) the figures are back within the row.
+
+48. CMFB diode node with long loads
+===================================
+
+Loads of W/L 46.5/16 um put about 18 pF of gate capacitance on A1's CMFB diode node. Its pole fell near 2 MHz, under the common-mode crossover, and the common-mode loop kept only 22 degrees of phase margin at tt (`signoff sim` stability). The loads went to L = 8 um at the same W/L, a quarter of the area, which gives 58 to 60 degrees at the three corners. A common-mode pair of W/L 40/2 um gave 64 to 65 degrees, but at 30 uA it left the CMFB tail 43 mV above vdsat at ss_cold, and V1's common mode settled 21 mV below vref after the supply ramps (`signoff sim` startup). The pair is W/L 80/2 um, and V1's common mode is within 5 mV. The loads' flicker noise rose by the step to L = 8 um from 35 to 41 nV/rtHz at tt.
+
+49. Output-stage Miller capacitors for the bandwidth
+====================================================
+
+The coil path's current bandwidth was 2.0 MHz at ss_cold, set by A2's crossover. Cutting A2's Miller capacitors from 3.1 to 1.6 pF raised it to 18.6 MHz, but A2's common-mode loop kept only 46 degrees at ff_hot and the response peaked by 4.8 dB. With 2.2 pF and A2's common-mode pair halved to W/L 20/2 um to slow that loop, the output common mode settled 27 mV below vref at ss_cold after the supply ramps, near the start-up bench's 30 mV limit, because the weaker pair and its starved tail could not hold it. With the pair back at W/L 40/2 um, 2.45 pF gave only 5.4 MHz at ss_cold. A2 now has 2.3 pF, which gives 6.8 MHz at ss_cold, 60 degrees or more in both of A2's loops, and an output common mode within 16 mV.
+
+50. Servo amplifier headroom at ss_cold
+=======================================
+
+MNcasref, the sink under the PMOS cascode reference, was in triode at every corner (-55 mV at tt, -87 mV at ss_cold). It is now W/L 10/2 um in weak inversion, as is the MNcasbias diode, and keeps 89 mV at ss_cold. At ss_cold the servo amplifier still leaves its tail 75 mV, its folded loads 95 mV and MNcasref 89 mV above vdsat, against 100 mV. The loads and MNcasref share vdd less the PMOS cascodes' Vsg, 0.37 V at ss_cold, which is 16 mV short of both margins with their vdsat. The tail's room is set by the servo's input common mode and the pair's Vsg, and moves with V1's common mode (91 mV with V1 21 mV lower). Lower-Vt cascodes and a lower current density in every ib mirror are the next steps, and both change the drawn servo_core.
+
+51. Pole-zero match with mismatch at ss_cold
+============================================
+
+The new pole_zero_match_cold row runs the mismatch run at ss_cold. Its 30 fixed-seed samples gave fz2 against fp1 a mean of 1.07 % and a sigma of 0.34 %, so \|mean\| + 3 sigma is 2.07 % against 2 % (`signoff sim` poles at ss_cold with 30 samples, final design). The first cut of the stages gave 2.02 %. The mean is the nominal figure at ss_cold, where A1's bandwidth is lowest and its fp1 shift largest, and R3 is trimmed against the shift at tt. Moving the trim point between tt and ss_cold would centre the corners, and it belongs with the R3 trim against the meander's RC ladder. The row stays open with this figure.
