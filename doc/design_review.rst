@@ -152,3 +152,93 @@ The channel as first built, with every leaf on transistors, was read as netlists
 =========================
 
 The input stage's first-stage outputs carry a 1 uA bleed from a long low-Vt device. While the output common mode is high the CMFB turns the loads off, and the bleed then turns the output drivers on, so the outputs come down with the input pair cut off. The output stage's first stage is folded, and its 5 uA top sources feed the driver gates whatever the input pair does, so they do the same duty when the CMFB turns the sinks off. The startup bench ramps the whole channel from 0 V over 10 us and over 1 ms, with every node starting at 0 V, and fails unless the common modes of the summing nodes, V1, Vx, the outputs and the servo outputs all sit within 30 mV of vref 200 us after the ramp.
+
+4. Review of the signed-off channel
+===================================
+
+The channel as signed off, with servo_core extracted and the other leaves on their schematics, was read as netlists and operating points at the three corners and run on cases beyond its own benches: gain over temperature, power-up, supply ripple, a reference step, noise by device, and the coil path's upper bandwidth. Each finding below was a failing case in simulation. Findings that the modes and the drawn leaves take up are marked "later" with the section of the plan that covers them (AROS architecture, sections 9.3 and 9.4). The table below lists each finding with its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The gain from 5 to 50 kHz followed the coil's copper: +28.1 % at -40 C and -25.3 % at 125 C on transistors at tt process. A host pairs this path with its Hall path at fx, so the sensor's gain would step by that much across the crossover. An earlier analysis (AROS design failures, section 39) had left out the negative coefficient of res_xhigh_po.
+     - high
+     - R1 and R3 are 86 % metal 1 (a 0.14 um meander of 28.3 mm) and 14 % res_high_po, and R2 is 55 % res_xhigh_po (one 5.73 by 61.8 um unit) and 45 % res_high_po, so R1/R2 rises with the coil's copper. The combined models that the sign-off loads drop res_xhigh_po's temperature coefficient, so its benches see R2 flat and show about 7 %.
+     - drift bench, row gain_drift_transistors, and the stretch row gain_drift on the model, both pending with the tool's reason. `make drift-kit` runs the drift bench on the kit's own ngspice library and fails outside 2 % at any corner, as part of `make test`. Row highpass_corner_margin for fHP.
+   * - M2
+     - Input-referred noise at 20 kHz was 95 nV/rtHz against the coil's 18.2, 82 % of the output noise power from A1's two NMOS loads, whose gm exceeded the input pair's.
+     - medium
+     - A1's input pair is 150/2.5 um at 30 uA each, near weak inversion, and its loads are 23.25/8 um, so their gm falls below the pair's. The CMFB diode is drawn like the loads. A2's pair is 100/1 um.
+     - noise bench, which prints the .noise estimate at 20 kHz and its five largest contributors, row input_noise (at most 45 nV/rtHz at tt).
+   * - M3
+     - At ss_cold the A1 and A2 tails sat 65 to 68 mV above vdsat and gave 1.57 times their reference instead of 1.96, so A1's bandwidth and the fp1 shift moved with the corner. MNcasref in the servo's PMOS-cascode bias was in triode at every corner.
+     - medium
+     - The tails and mirrors of A1 and A2 run at a lower density, and MNcasref is sized to mirror. The servo amplifier's tail and folded loads still lack room at ss_cold.
+     - headroom bench, row headroom_margin (at least 100 mV at every corner, pending for the servo amplifier); poles bench with 30 samples at ss_cold, row pole_zero_match_cold.
+   * - M4
+     - On the extracted servo_core the input chopper moves 0.52 pA into ina and 0.21 pA into inb with no mismatch, against 0.065 pA on the schematic, and the two input current rows miss at 5.4 pA.
+     - high
+     - later (AROS architecture, section 9.3, with the layout's shielding and balance)
+     - rows servo_input_current_a and servo_input_current_b, still on the pending list.
+   * - M5
+     - After power-up the output sits near 1.4 V differential for 12 to 25 ms and settles within 10 mV only after 70.5 ms (tt) and 95.0 ms (ss_cold). The channel has no power-down.
+     - medium
+     - later (AROS architecture, section 9.3: power-down and fast settle)
+     - release bench, figures in the README (no row yet).
+   * - M6
+     - The coil path's current bandwidth was 3.4 MHz at tt, 2.0 MHz at ss_cold and 5.3 MHz at ff_hot.
+     - medium
+     - A2's Miller capacitors are cut to 2.3 pF and its pair widened, which moves A2's crossover up while pm_output_diff keeps more than 60 degrees at every corner.
+     - bandwidth bench, row current_bandwidth (at least 5 MHz at every corner); every phase-margin row.
+   * - M7
+     - The documents said more than the files: the layout banner called every device hand-drawn while the MIM and poly units come from the kit's generators, the tool list left out OpenVAF, Rfb was 309 kohm in one place and 310 in another, the noise was attributed from a print that no bench made, and the figures cited a run whose record was not in the tree.
+     - low
+     - Each corrected. `make results` copies the tables of a clean-clone sign-off run into doc/results, headed by its commit and date, and the README and datasheet cite that record. The noise bench prints its five largest contributors.
+     - doc/results beside its target; noise bench.
+
+5. Review of the plan beyond the specification
+==============================================
+
+The plan's section on the work beyond the specification (gain over temperature, noise, bandwidth, modes, every leaf drawn) was reviewed by reading and arithmetic before any design work on it. Each finding below is a failing case of the plan as first written, and the table below lists each with its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - pd reached the logic only through a synchroniser. With the clock running in power-down the divider and its flip-flops would draw about 1.3 uA, and with the clock stopped the synchroniser would never see pd.
+     - high
+     - later (AROS architecture, section 9.3: pd holds the divider asynchronously and sets a wake request)
+     - none yet.
+   * - P2
+     - With R1 partly in metal, R1/Rfb moves by x1.079 at ff_hot and fHP would reach about 17.3 Hz there. A cut taken in Rs would raise the output's sensitivity to the servo inputs' current.
+     - high
+     - fHP at ff_hot came to 15.8 Hz on the model with the metal share in R1, so Cint and Rs are unchanged.
+     - row highpass_corner_margin (model fhp_hz at most 17 Hz at every corner).
+   * - P3
+     - A fast-settle period after reset would cover every short clocked transient, so no clocked run would see the normal servo.
+     - medium
+     - later (AROS architecture, section 9.3: fast_off tied to 1 in the clocked decks)
+     - none yet.
+   * - P4
+     - The metal meanders' capacitance moves fz2/fp1 by about Ct/(2 C1), and half of R3's lands on A2's summing node, which no port capacitor shows. R1, C1 sat in input_stage and R3, C3 in output_stage, so they could not be interleaved.
+     - medium
+     - R1, C1, R3 and C3 of both sides form one leaf, pole_zero, joined to the stages by ports, and netgen found the flattened channel equal to the one before the move (`make channel-equivalence`). Each metal share is simulated as a five-section RC ladder of res_generic_m1 with 0.219 pF to the substrate estimated from the meander's geometry, and R3's trim devices (R3trimp, R3trimn) are set against it. The kit's metal resistor has no mismatch model, so the mismatch runs see none of the metal.
+     - poles bench at every corner (pole_zero_corners) and with 30 samples at tt and ss_cold (pole_zero_match, pole_zero_match_cold); pm_output_diff; current_bandwidth; the drawn leaf's extraction later (AROS architecture, section 9.4).
+   * - P5
+     - The fast-settle switches' leakage difference between ina and inb cannot be shown by any run, because the kit has no junction-leakage mismatch.
+     - low
+     - later (AROS architecture, section 9.3: symmetric switch row and a budget line)
+     - none yet.
