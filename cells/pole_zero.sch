@@ -95,7 +95,7 @@ N -100 -100 600 -100 {lab=coil_n}
 N 600 -100 600 -170 {lab=coil_n}
 
 T {Output stage zero, R3 and C3} 1100 -840 0 0 0.35 0.35 {}
-T {R3 is built as R1 and lengthened by R3trim alone. Trim its L so that fz2 meets fp1 at tt.} 1100 -805 0 0 0.2 0.2 {}
+T {R3 is built as R1 and lengthened by R3trim alone. Trim its L so that fz2 against fp1 sits centred between ss_cold and ff_hot.} 1100 -805 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 1000 -700 2 0 {name=p8 lab=out_n}
 C {devices/iopin.sym} 1000 -500 2 0 {name=p5 lab=vxp}
 C {sky130_fd_pr/res_generic_m1.sym} 1300 -600 0 0 {name=R3mp[4:0]
@@ -108,10 +108,10 @@ C {devices/capa.sym} 1120 -600 0 0 {name=Cm3op m=1 value=22f}
 C {devices/capa.sym} 1380 -420 0 0 {name=Cm3jp m=1 value=22f}
 C {sky130_fd_pr/res_generic_m1.sym} 1500 -600 0 0 {name=R3trimp
 W=0.14
-L=1267
+L=1294
 model=res_generic_m1
 mult=1}
-C {devices/capa.sym} 1580 -420 0 0 {name=Cm3tp m=1 value=9.5f}
+C {devices/capa.sym} 1580 -420 0 0 {name=Cm3tp m=1 value=10.0f}
 C {sky130_fd_pr/res_high_po.sym} 1700 -600 0 0 {name=R3p[2:0]
 W=1.41
 L=6.69
@@ -120,7 +120,7 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -600 0 0 {name=C3p[7:0] model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
 T {R3 meander, as R1's} 1230 -680 0 0 0.2 0.2 {}
-T {trim, 1.55 kohm, 9.5 fF
+T {trim, 1.58 kohm, 10.0 fF
 at 7.7 aF per um of line} 1480 -680 0 0 0.2 0.2 {}
 T {R3 poly, as R1's} 1730 -680 0 0 0.2 0.2 {}
 T {C3, same units as C1} 2000 -600 0 0 0.2 0.2 {}
@@ -156,10 +156,10 @@ C {devices/capa.sym} 1120 -200 0 0 {name=Cm3on m=1 value=22f}
 C {devices/capa.sym} 1380 -20 0 0 {name=Cm3jn m=1 value=22f}
 C {sky130_fd_pr/res_generic_m1.sym} 1500 -200 0 0 {name=R3trimn
 W=0.14
-L=1267
+L=1294
 model=res_generic_m1
 mult=1}
-C {devices/capa.sym} 1580 -20 0 0 {name=Cm3tn m=1 value=9.5f}
+C {devices/capa.sym} 1580 -20 0 0 {name=Cm3tn m=1 value=10.0f}
 C {sky130_fd_pr/res_high_po.sym} 1700 -200 0 0 {name=R3n[2:0]
 W=1.41
 L=6.69

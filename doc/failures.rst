@@ -283,3 +283,30 @@ MNcasref, the sink under the PMOS cascode reference, was in triode at every corn
 ============================================
 
 The new pole_zero_match_cold row runs the mismatch run at ss_cold. Its 30 fixed-seed samples gave fz2 against fp1 a mean of 1.07 % and a sigma of 0.34 %, so \|mean\| + 3 sigma is 2.07 % against 2 % (`signoff sim` poles at ss_cold with 30 samples, final design). The first cut of the stages gave 2.02 %. The mean is the nominal figure at ss_cold, where A1's bandwidth is lowest and its fp1 shift largest, and R3 is trimmed against the shift at tt. Moving the trim point between tt and ss_cold would centre the corners, and it belongs with the R3 trim against the meander's RC ladder. The row stays open with this figure.
+
+52. Smaller Miller capacitors against A1's common-mode loop
+===========================================================
+
+The spread of fz2 against fp1 over the corners comes from A1's bandwidth, so A1's Miller capacitors were cut from 4.5 to 3.2 pF (MIM 40 by 40 um). The spread between ss_cold and ff_hot fell from 2.03 to 1.53 points (-0.59 % at ss_cold, -2.12 % at ff_hot with the old trim, `signoff sim` poles), but pm_input_cm fell to 50.9 degrees at tt, 52.8 at ss_cold and 54.9 at ff_hot (`signoff sim` stability). The common-mode loop runs through the same Miller stages and senses the outputs with a feedback factor of one, against about a fifth for the differential loop, so its crossover rose to 5.1 MHz at tt, where the CMFB diode's pole and the sense network already cost phase. The common-mode loop gain had to fall with the capacitors (sections 53 to 55).
+
+53. Reference current through the CMFB diode
+============================================
+
+To cut the common-mode loop gain to a third, half of the CMFB pair's reference side was led into the mirror diode (Mcmref split into two halves of W/L 40/2 um, the diode at 45 uA). At tt the operating point settled with V1's common mode at 1.21 V and A1's input pair cut off, and the stability bench found the common-mode loop positive at 0 mV (`signoff sim` stability and poles, 3.2 pF). With the sense side off the diode still carried 30 uA, so the loads sank 21 uA against the 1 uA bleed that lifts the first-stage outputs and restarts the pair. The split was dropped.
+
+54. Common-mode sense attenuated to vref
+========================================
+
+A resistor from A1's common-mode sense node to vref attenuates the sense, while the loop still holds the outputs' midpoint at vref. With 50 kohm the loop gain halves, and the sense capacitors against the pair's gate capacitance divide by about as much, so the cancelled sense pole stays cancelled. With 2.5 pF Miller capacitors (35 by 35 um) pm_input_cm read 67.9, 75.3 and 77.1 degrees at tt, ss_cold and ff_hot, and the pole-zero match met its rows (1.06 % at ss_cold over 30 samples). The startup bench's 1 ms supply ramp failed at tt, though. Near 0.9 V of supply A1's outputs fell to 0.04 V and held their summing nodes low through R1, and the simulation then left for a state with V1 at -1.4 V and Vx at 36 kV on R2's res_xhigh_po branch (section 45). The same ramp passed without the attenuator.
+
+Three other ways were tried on copies of the netlist at tt (`signoff sim` stability and startup). A capacitive divider alone (sense capacitors of 2.05 pF and 3 pF from the sense node to vss) gave 53.6 degrees and failed the same ramp. Source resistors of 1.5 kohm in the CMFB pair passed the ramp but gave 52.7 degrees. An attenuator of 100 kohm, which cuts the loop gain to two thirds, passed the ramp but gave only 56.2 degrees with 2.5 pF. The last attempt took 100 kohm with 3.2 pF Miller capacitors (section 55).
+
+55. Faster A1 against the start-up ramp
+=======================================
+
+With 3.2 pF Miller capacitors and the 100 kohm attenuator, pm_input_cm read 64.2, 68.9 and 70.0 degrees at tt, ss_cold and ff_hot, pm_input_diff 79.5 degrees or more, the current bandwidth 6.67 MHz at ss_cold and the noise 40.6 nV/rtHz at tt (`signoff sim` of each bench). The spread of fz2 against fp1 between ss_cold and ff_hot was 1.60 points, and with R3trim at 815 um the nominal figures were +0.77 % at ss_cold, -0.80 % at ff_hot and +0.02 % at tt. Over 30 samples at ss_cold \|mean\| + 3 sigma was 1.28 % (mean 0.79 %, sigma 0.165 %), against 2.07 % before. Two failures stopped it. The startup bench's 1 ms ramp at ss_cold ended with "timestep too small" at 0.56 ms, near 0.9 V of supply, where section 54's latch began. In the 30 samples at tt, sample 2 settled on an operating point with V1 at 2.72 V and Vx near -38 kV on R2's res_xhigh_po branch (section 45), and the fit failed. Starting that sample's operating point by gmin stepping (`option noopiter`, as the drift bench does) found the physical point. The input stage was returned to 4.5 pF and no attenuator. The common-mode loop needs a form whose gain falls without weakening its pull during the supply ramp before A1 can be made faster.
+
+56. R3 trim centred between ss_cold and ff_hot
+==============================================
+
+With the input stage as merged, R3trim was lengthened from 1267 to 1294 um (its ladder capacitance from 9.5 to 10.0 fF, at 7.7 aF per um), which centres fz2 against fp1 between the corners at +1.01 % (ss_cold), -1.02 % (ff_hot) and -0.05 % (tt) (`signoff sim` poles, no mismatch). Over 30 samples \|mean\| + 3 sigma was 1.66 % at ss_cold (mean 1.02 %, sigma 0.214 %) and 0.45 % at tt (mean -0.05 %, sigma 0.134 %), so pole_zero_match_cold is met. The sigma at ss_cold is lower than the 0.34 % of section 51, which was taken on the stages before the last merge. The corner figures keep 0.18 points inside the 1.2 % of pole_zero_corners, and A1's bandwidth still sets the spread, so any change to A1's bandwidth or to R3's meander needs the trim again.
