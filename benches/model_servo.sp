@@ -30,8 +30,8 @@ vtesta    intp    ina     pwl(0 {vd/2} {settle + periods * 10u + 2.5u} {vd/2} {s
 vtestb    intn    inb     pwl(0 {-vd/2} {settle + periods * 10u + 2.5u} {-vd/2} {settle + periods * 10u + 3.5u} {vd/2})
 
 * injection load
-rfbp      intp    vref    310k
-rfbn      intn    vref    310k
+rfbp      intp    vref    309k
+rfbn      intn    vref    309k
 
 * differential probes
 einput    input   0       ina     inb     1

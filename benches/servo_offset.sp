@@ -23,8 +23,8 @@ vsensea   intp    ina     0
 vsenseb   intn    inb     0
 
 * injection load
-rfbp      intp    vref    310k
-rfbn      intn    vref    310k
+rfbp      intp    vref    309k
+rfbn      intn    vref    309k
 
 * probes in uV and pA
 bresidual residual 0      v = (v(intp) - v(intn)) * 1e6
