@@ -16,7 +16,7 @@ C {devices/iopin.sym} -1260 -940 0 0 {name=p12 lab=vss}
 T {Bias} -1140 -1000 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1100 -900 0 0 {name=MPbias
 L=2
-W=60
+W=20
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -28,8 +28,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {10 uA diode, 15 um fingers, low density
-so every ib mirror keeps 100 mV above vdsat cold} -1150 -850 0 0 0.2 0.2 {}
+T {10 uA diode, 5 um fingers} -1150 -850 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -1080 -930 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -1080 -900 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} -1120 -900 0 0 {name=l3 lab=ib}
@@ -37,7 +36,7 @@ C {devices/lab_pin.sym} -1080 -870 0 1 {name=l4 lab=ib}
 
 C {sky130_fd_pr/pfet_01v8.sym} -900 -900 0 0 {name=MPcasbias
 L=2
-W=30
+W=10
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -77,7 +76,7 @@ N -880 -830 -880 -790 {lab=vbnm}
 
 C {sky130_fd_pr/pfet_01v8.sym} -700 -900 0 0 {name=MPcasref
 L=2
-W=4
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -103,8 +102,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {diode, sets load Vsd, wide enough
-that MNcasref keeps 100 mV cold} -760 -990 0 0 0.2 0.2 {}
+T {long diode, sets load Vsd} -760 -990 0 0 0.2 0.2 {}
 T {weak inversion, so vdsat stays under vbpc cold} -760 -700 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -680 -930 0 1 {name=l12 lab=vdd}
 C {devices/lab_pin.sym} -680 -900 0 1 {name=l13 lab=vdd}
@@ -131,7 +129,7 @@ N -1080 -480 -980 -480 {lab=inb}
 
 C {sky130_fd_pr/pfet_01v8.sym} -600 -900 0 0 {name=MPtail
 L=2
-W=120
+W=40
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -198,7 +196,7 @@ N -460 -500 -480 -500 {lab=gn}
 T {Folded cascode with current-domain choppers} -340 -1060 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -900 0 0 {name=MPloadb
 L=2
-W=30
+W=10
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -212,7 +210,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} -180 -900 0 0 {name=MPloada
 L=2
-W=30
+W=10
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -242,7 +240,7 @@ N -160 -780 -80 -780 {lab=pla}
 N -280 -870 -280 -740 {lab=plb}
 N -280 -740 -80 -740 {lab=plb}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -680 0 0 {name=MPcasp
+C {sky130_fd_pr/pfet_01v8.sym} 160 -680 0 0 {name=MPcasp
 L=2
 W=32
 nf=1
@@ -253,10 +251,10 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -680 0 0 {name=MPcasn
+C {sky130_fd_pr/pfet_01v8.sym} 340 -680 0 0 {name=MPcasn
 L=2
 W=32
 nf=1
@@ -267,11 +265,10 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
-T {PMOS cascodes at 5 uA, low Vt, so the loads
-and MNcasref share more of vdd} 200 -830 0 0 0.2 0.2 {}
+T {PMOS cascodes at 5 uA} 200 -830 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 140 -680 0 0 {name=l37 lab=vbpc}
 C {devices/lab_pin.sym} 180 -680 0 1 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} 320 -680 0 0 {name=l39 lab=vbpc}
@@ -374,7 +371,7 @@ C {devices/lab_pin.sym} -520 -220 0 0 {name=l53 lab=vss}
 T {Second stage and Miller compensation} 560 -1060 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -900 0 0 {name=MPoutp
 L=2
-W=90
+W=30
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -440,7 +437,7 @@ N 760 -760 760 -300 {lab=intp}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -900 0 0 {name=MPoutn
 L=2
-W=90
+W=30
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -542,7 +539,7 @@ N 1160 -170 1160 300 {lab=intn}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1350 -900 0 0 {name=MPcmtail
 L=2
-W=45
+W=15
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -770,8 +767,8 @@ T {vbnc sits one cascode Vgs above a fixed share of an output-device Vgs,
 so the cascodes follow the second stage's input over temperature} -1720 -1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1700 -900 0 0 {name=MPdiv
 L=2
-W=60
-nf=8
+W=20
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -830,7 +827,7 @@ N -1580 -710 -1580 -680 {lab=vbnx}
 
 C {sky130_fd_pr/pfet_01v8.sym} -1500 -900 0 0 {name=MPcasrep
 L=2
-W=7.5
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

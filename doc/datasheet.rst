@@ -572,4 +572,5 @@ The items below are open in this release, each with its figure. signoff/pending 
 - The stretch row gain_drift and the transistor drift row are unmet. With the kit's documented coefficients the mix of metal 1 in R1 and R3 and res_xhigh_po in R2 holds the 5 to 50 kHz gain within 0.7 % at tt and 1.4 % at ff_hot, but the combined models that the benches load give res_xhigh_po no temperature coefficient, so the benches show 6 to 7.5 % (AROS design failures, section 44).
 - The kit's metal 1 resistor has no mismatch model, so the pole-zero match over 30 samples holds no mismatch of the metal share of R1 and R3.
 - The noise is an estimate from .noise with the choppers held (section 8).
+- At ss_cold the servo amplifier's tail, folded loads and MNcasref keep 75 to 95 mV above vdsat, against the 100 mV of the headroom_margin row. Every tail, mirror and cascode of A1 and A2 keeps 107 mV or more (AROS design failures, section 50).
 - Only servo_core is drawn. The bias cell and the two stages are simulated from their schematics with estimated wire loads.

@@ -279,8 +279,6 @@ The coil path's current bandwidth was 2.0 MHz at ss_cold, set by A2's crossover.
 
 MNcasref, the sink under the PMOS cascode reference, was in triode at every corner (-55 mV at tt, -87 mV at ss_cold). It is now W/L 10/2 um in weak inversion, as is the MNcasbias diode, and keeps 89 mV at ss_cold. At ss_cold the servo amplifier still leaves its tail 75 mV, its folded loads 95 mV and MNcasref 89 mV above vdsat, against 100 mV. The loads and MNcasref share vdd less the PMOS cascodes' Vsg, 0.37 V at ss_cold, which is 16 mV short of both margins with their vdsat. The tail's room is set by the servo's input common mode and the pair's Vsg, and moves with V1's common mode (91 mV with V1 21 mV lower). Lower-Vt cascodes and a lower current density in every ib mirror are the next steps, and both change the drawn servo_core.
 
-Both steps were taken. MPcasp and MPcasn are low-Vt devices, whose Vsg at ss_cold is about 0.5 V lower, and MPcasref is W/L 4/2 um, which lifts vbpc from 0.15 to 0.30 V at ss_cold so that MNcasref and the loads share the freed room. Every mirror on ib, the diode included, has three times its former width at the same length (15 um fingers in place of 5 um), so the tail's vdsat at ss_cold falls from 117 to 76 mV with the same currents. At ss_cold the servo amplifier keeps 116 mV (tail), 234 mV (MNcasref), 365 mV (folded loads) and 380 mV (PMOS cascodes) above vdsat, and the row is met at 107.8 mV, set by A1's tail (`signoff sim` headroom at tt, ss_cold and ff_hot, extracted servo_core). A width of twice the former gave the tail only 103 mV, which a small fall of V1's common mode would take away. The drawn cell grew from 0.181 to 0.191 mm2 (596.6 by 320.9 um). The rows that servo_core feeds stay met at the three corners: offset suppression 81.2, 82.4 and 76.3 dB (tt, ss_cold, ff_hot), the servo amplifier's phase margin 69.5 degrees and its common-mode loop 62.7 degrees or more, and supply rejection 113.6 dB or more. Over 30 samples at tt the residual offset is 40.0 uV and the input currents are 4.83 and 4.85 pA (`signoff sim` servo_offset), against 5.42 and 5.44 pA in the sign-off run before the change.
-
 51. Pole-zero match with mismatch at ss_cold
 ============================================
 
@@ -312,8 +310,3 @@ With 3.2 pF Miller capacitors and the 100 kohm attenuator, pm_input_cm read 64.2
 ==============================================
 
 With the input stage as merged, R3trim was lengthened from 1267 to 1294 um (its ladder capacitance from 9.5 to 10.0 fF, at 7.7 aF per um), which centres fz2 against fp1 between the corners at +1.01 % (ss_cold), -1.02 % (ff_hot) and -0.05 % (tt) (`signoff sim` poles, no mismatch). Over 30 samples \|mean\| + 3 sigma was 1.66 % at ss_cold (mean 1.02 %, sigma 0.214 %) and 0.45 % at tt (mean -0.05 %, sigma 0.134 %), so pole_zero_match_cold is met. The sigma at ss_cold is lower than the 0.34 % of section 51, which was taken on the stages before the last merge. The corner figures keep 0.18 points inside the 1.2 % of pole_zero_corners, and A1's bandwidth still sets the spread, so any change to A1's bandwidth or to R3's meander needs the trim again.
-
-57. Headroom bench without pole_zero
-====================================
-
-After R1, C1, R3 and C3 moved into the pole_zero leaf, the headroom bench still listed only bias, input_stage, output_stage and servo_core as its cells. The channel fixture instantiates pole_zero, so ngspice stopped at every corner with "unknown subckt" and the headroom_margin row gave no figure (`signoff sim` headroom at tt, ss_cold and ff_hot). pole_zero is now in the bench's cell list, and the bench gives the figures of section 50 again (74.8 mV at ss_cold before the servo amplifier was changed).
