@@ -310,3 +310,13 @@ With 3.2 pF Miller capacitors and the 100 kohm attenuator, pm_input_cm read 64.2
 ==============================================
 
 With the input stage as merged, R3trim was lengthened from 1267 to 1294 um (its ladder capacitance from 9.5 to 10.0 fF, at 7.7 aF per um), which centres fz2 against fp1 between the corners at +1.01 % (ss_cold), -1.02 % (ff_hot) and -0.05 % (tt) (`signoff sim` poles, no mismatch). Over 30 samples \|mean\| + 3 sigma was 1.66 % at ss_cold (mean 1.02 %, sigma 0.214 %) and 0.45 % at tt (mean -0.05 %, sigma 0.134 %), so pole_zero_match_cold is met. The sigma at ss_cold is lower than the 0.34 % of section 51, which was taken on the stages before the last merge. The corner figures keep 0.18 points inside the 1.2 % of pole_zero_corners, and A1's bandwidth still sets the spread, so any change to A1's bandwidth or to R3's meander needs the trim again.
+
+57. Headroom bench without pole_zero
+====================================
+
+After R1, C1, R3 and C3 moved into the pole_zero leaf, the headroom bench, a command bench, still listed only bias, input_stage, output_stage and servo_core in its cells, so every run stopped with "unknown subckt" on the pole_zero instance and gave no figure. The bench's cell list now holds pole_zero too.
+
+58. Servo amplifier headroom against the chopped transient's run time
+=====================================================================
+
+The second attempt on the servo amplifier's headroom made the PMOS cascodes low-Vt, widened MPcasref from 1 to 4 um and drew every ib mirror three times as wide at the same length. In `signoff sim` runs of 2026-12-21 it met the headroom row at every corner (107.8 mV at ss_cold, set by A1's tail, with the servo tail at 115.8 mV), kept every servo row, passed DRC and LVS, and gave 4.83 and 4.85 pA for the input current rows over 30 samples. The chopped unity-feedback transient became far slower, though. A 42.5 us run of servo_offset's sample 1 at tt took 53 s of CPU with the old servo_core and more than 207 s with the new one, stopped before its end, and the clean-clone CI run that carried it spent 844 s on one servo_offset sample, against about 75 s before. With 90 such runs in CI (servo_offset in both configurations and model_offset's own servo runs) this would have taken CI to well over an hour. The change was reverted and the row stays open. Which of the three changes costs the time was not found.
