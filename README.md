@@ -30,7 +30,7 @@ The leaf cells are xschem schematics, which are the sources and are edited direc
 | input_stage | `cells/input_stage.sch` | A1, fully differential two-stage Miller with CMFB; a 150/2.5 um PMOS pair near weak inversion and long 23.25/8 um NMOS loads for low noise |
 | output_stage | `cells/output_stage.sch` | A2, two-stage Miller with a folded-cascode first stage and its CMFB; R2 = 40 kohm (10 res_high_po units of 1.82 kohm and one res_xhigh_po unit of 21.8 kohm, 5.73 by 61.8 um), R4 = 2.76 Mohm |
 | pole_zero | `cells/pole_zero.sch` | R1 and C1 of A1, R3 and C3 of A2, both sides in one leaf; R1 = 40 kohm (a 28.3 mm metal 1 meander, 0.14 um wide, and 3 res_high_po units), C1 = 8 MIM units (28.4 pF), R3 = R1 and the trim R3trim, C3 = C1; each meander simulated as a five-section RC ladder with its estimated capacitance to the substrate (0.22 pF) |
-| servo_core | `cells/servo_core.sch`, `layout/servo_core.tcl` | folded-cascode servo amplifier with low-Vt PMOS cascodes and a tracking NMOS cascode bias, input chopper, two current-domain output quads, Miller stage, CMFB, Cint = 73.4 pF MIM per side, park T-switches across Cint; drawn in Magic |
+| servo_core | `cells/servo_core.sch`, `layout/servo_core.tcl` | folded-cascode servo amplifier with a tracking cascode bias, input chopper, two current-domain output quads, Miller stage, CMFB, Cint = 73.4 pF MIM per side, park T-switches across Cint; drawn in Magic |
 | chopper, chopper_mbb | `cells/chopper*.sch` | CMOS cross-coupled switch quads with their own phase drivers: break-before-make at the servo inputs (low-Vt NMOS 0.42/0.15 um with minimum PMOS halves), make-before-break in the amplifier's current paths |
 | servo | `spice/servo.spice` | servo_core, four Rs of 20 Mohm and two Rfb of 309 kohm |
 | aros | `spice/aros.spice` | the channel; estimated wire loads on the ports of the leaves that are not drawn |
