@@ -9,11 +9,11 @@ AROS coil channel for hybrid current sensing
 1. Description
 ==============
 
-AROS is the coil channel of a hybrid magnetic current sensor, delivered as analog IP on SKY130 at 1.8 V. A pick-up coil next to a current rail gives an EMF proportional to dI/dt. The input stage holds the coil at a virtual ground and turns its current into a voltage, and the output stage integrates that voltage above the 2 kHz crossover fx, so that the differential output follows the rail current from fx upward. The host's Hall path covers the band below fx.
+AROS is the coil channel of a hybrid magnetic current sensor, delivered as analog IP on SKY130 at 1.8 V. A pick-up coil next to a current rail gives an EMF proportional to dI/dt. The input stage holds the coil at a virtual ground and turns its current into a voltage, and the output stage integrates that voltage above the 2 kHz crossover fx, so that the differential output follows the rail current from fx upward. The host's Hall path covers the band below fx. R1 and R3 carry a metal 1 share and R2 a res_xhigh_po share, so that the gain from 5 to 50 kHz follows neither the coil's copper nor the temperature.
 
 A chopped dual differential DC servo loop senses the DC voltage across R2, the resistor between the stages, and drives it to zero through Rfb into the input stage's summing nodes. Its chopped integrator acts as a DC-blocking capacitor far larger than any that fits on chip, so the coil path's high-pass corner sits near 13 Hz, two decades below fx, with nothing off chip, and an offset in series with the coil path is suppressed by more than 75 dB at every corner.
 
-Every figure in this datasheet names its source: the Verilog-A model, the schematic, or the extracted layout. servo_core is simulated from its extracted layout in every transistor run, and the bias cell and the two stages from their schematics with junction areas and estimated wire loads. Unless a table says otherwise, the figures come from the sign-off run that CI made on a clean clone of commit 0a3b247 on 2026-12-20 (`bash .ci/run`), called the sign-off run below.
+Every figure in this datasheet names its source: the Verilog-A model, the schematic, or the extracted layout. servo_core is simulated from its extracted layout in every transistor run, and the bias cell, the two stages and pole_zero from their schematics with junction areas and estimated wire loads, each metal meander as a five-section RC ladder with its estimated capacitance. Unless a table says otherwise, the figures come from the sign-off run of commit 2151ae8, made on 2026-12-21 on a clean clone by `bash .ci/run` and called the sign-off run below. Its tables are kept in doc/results.
 
 2. Block diagram
 ================
@@ -43,9 +43,9 @@ The blocks are listed below.
    * - Block
      - Function
    * - input_stage (A1)
-     - Fully differential two-stage Miller transimpedance stage with its own CMFB. R1 = 40 kohm and C1 = 28.4 pF per side set fp1 near 140 kHz.
+     - Fully differential two-stage Miller transimpedance stage with its own CMFB, a PMOS input pair near weak inversion and long NMOS loads for low noise. R1 = 40 kohm and C1 = 28.4 pF per side (in pole_zero) set fp1 near 134 kHz.
    * - output_stage (A2)
-     - Fully differential two-stage Miller stage with a folded-cascode first stage and its own CMFB. R2 = 40 kohm in, R4 = 2.76 Mohm in parallel with R3 + C3 back, so fx = 1 / (2 pi (R3 + R4) C3) and the zero fz2 cancels fp1.
+     - Fully differential two-stage Miller stage with a folded-cascode first stage and its own CMFB. R2 = 40 kohm in (55 % res_xhigh_po), R4 = 2.76 Mohm in parallel with R3 + C3 back, so fx = 1 / (2 pi (R3 + R4) C3) and the zero fz2 cancels fp1.
    * - pole_zero
      - R1, C1, R3 and C3 of both sides in one leaf. R1 and R3 are 86 % metal 1 (0.14 um meander) and 14 % res_high_po, and R3 is longer than R1 by one trim segment. R2 is 55 % res_xhigh_po and 45 % res_high_po, so R1 / R2 rises with the coil's resistance.
    * - servo_core
@@ -169,7 +169,7 @@ The channel is specified over the conditions below. The three sign-off corners a
 5. Electrical characteristics
 =============================
 
-The table below gives each figure's least and greatest value over the three corners, and its value at tt. A mismatch figure is \|mean\| + 3 sigma over 30 fixed-seed samples at tt. The limits are the specification's, and the rows marked "own" are the project's own.
+The table below gives each figure's least and greatest value over the three corners, and its value at tt. A mismatch figure is \|mean\| + 3 sigma over 30 fixed-seed samples at tt, and for the second pole-zero row at ss_cold. The limits are the specification's, and the rows marked "own" are the project's own. The kit's metal 1 resistor has no mismatch model, so the pole-zero mismatch runs see none from the metal share of R1 and R3.
 
 .. list-table::
    :header-rows: 1
@@ -184,121 +184,142 @@ The table below gives each figure's least and greatest value over the three corn
      - Source
    * - Offset suppression, 10 mV in series with the coil path, worse chopper phase
      - at least 40; own row at least 70
-     - 76.0
+     - 75.9
      - 81.1
-     - 81.4
+     - 82.3
      - dB
      - extracted servo_core, schematic stages
    * - High-pass corner fHP of the coil path
-     - at most 20
-     - 11.1
+     - at most 20; own row at most 17
+     - 12.1
      - 13.4
-     - 16.0
+     - 15.8
      - Hz
      - model
    * - Crossover fx, transistor channel
      - 
-     - 1.61
-     - 1.94
-     - 2.35
+     - 1.63
+     - 1.97
+     - 2.39
      - kHz
      - extracted servo_core, schematic stages
    * - Model fx against the transistor channel
      - -3 to 3
-     - -0.058
-     - -0.058
-     - -0.035
+     - -0.063
+     - -0.063
+     - -0.059
      - %
      - model and transistors
    * - Model gain against the transistor channel, 5 to 50 kHz, worst
      - 
-     - -0.101
-     - -0.101
-     - -0.083
+     - -0.151
+     - -0.118
+     - -0.099
      - %
      - model and transistors
    * - Servo loop gain T(0), chopped
      - 
-     - 72.4
-     - 76.5
-     - 76.5
+     - 72.3
+     - 76.6
+     - 77.4
      - dB
      - model, from a chopped run of the extracted servo_core
    * - Output offset, \|mean\| + 3 sigma
      - at most 20
      - 
-     - 17.1
+     - 15.8
      - 
      - mV
      - model fed with the measured offsets
    * - Servo residual offset, \|mean\| + 3 sigma
      - -100 to 100
      - 
-     - 42.2
+     - 35.1
      - 
      - uV
      - extracted servo_core
    * - DC current into each servo input, \|mean\| + 3 sigma
      - -3.5 to 3.5 (own), missed
      - 
-     - 5.44
+     - 5.39
      - 
      - pA
      - extracted servo_core
    * - Pole-zero match fz2 against fp1, \|mean\| + 3 sigma
-     - -2 to 2
+     - -2 to 2; own row at ss_cold -2 to 2
      - 
-     - 0.86
-     - 
+     - 0.45
+     - 1.66 (ss_cold)
      - %
      - extracted servo_core, schematic stages
    * - Pole-zero match with no mismatch, coil at 25 C
      - -1.2 to 1.2 (own)
-     - -0.78
-     - -0.04
-     - 0.98
+     - -1.02
+     - -0.05
+     - 1.01
      - %
      - extracted servo_core, schematic stages
    * - Function, clocked transient gain against AC gain at 20 kHz
      - -1 to 1
-     - -0.0072
-     - -0.0031
-     - -0.0016
+     - -0.036
+     - -0.020
+     - -0.013
      - %
      - extracted servo_core, schematic stages, logic in Icarus
    * - Output stage gain against R4/R2 at 200 Hz
      - -1 to 1 (own)
-     - -0.238
-     - -0.195
-     - -0.195
+     - -0.204
+     - -0.161
+     - -0.161
      - %
+     - extracted servo_core, schematic stages
+   * - Current bandwidth of the coil path
+     - at least 5 (own)
+     - 7.06
+     - 20.0
+     - 27.2
+     - MHz
+     - extracted servo_core, schematic stages
+   * - Input-referred noise at 20 kHz, .noise estimate
+     - at most 45 at tt (own)
+     - 34.1
+     - 40.6
+     - 51.6
+     - nV/rtHz
+     - extracted servo_core, schematic stages; ss_cold and ff_hot from the noise run of section 8
+   * - Smallest vds - vdsat, tails and mirrors of the signal path
+     - at least 100 (own), missed
+     - 74.8
+     - 154.2
+     - 154.2
+     - mV
      - extracted servo_core, schematic stages
    * - Phase margin, input stage differential
      - at least 55
-     - 84.6
-     - 88.2
-     - 92.2
+     - 86.2
+     - 91.0
+     - 95.0
      - deg
      - extracted servo_core, schematic stages
    * - Phase margin, input stage common mode
      - at least 55
-     - 64.7
-     - 67.6
-     - 68.4
+     - 58.1
+     - 58.1
+     - 60.2
      - deg
      - extracted servo_core, schematic stages
    * - Phase margin, output stage differential
      - at least 55
-     - 82.1
-     - 85.6
-     - 88.8
+     - 66.9
+     - 74.8
+     - 80.3
      - deg
      - extracted servo_core, schematic stages
    * - Phase margin, output stage common mode
      - at least 55
-     - 69.0
-     - 73.5
-     - 75.1
+     - 60.1
+     - 65.3
+     - 68.2
      - deg
      - extracted servo_core, schematic stages
    * - Phase margin, servo loop
@@ -317,7 +338,7 @@ The table below gives each figure's least and greatest value over the three corn
      - extracted servo_core
    * - Phase margin, servo amplifier common mode
      - at least 55
-     - 62.9
+     - 62.8
      - 65.8
      - 65.8
      - deg
@@ -332,26 +353,42 @@ The table below gives each figure's least and greatest value over the three corn
    * - Supply current, choppers clocked
      - at most 1.8
      - 
-     - 0.628
+     - 0.725
      - 
      - mA
      - extracted servo_core, schematic stages
    * - Supply rejection, input-referred, 1 to 100 kHz, worst
      - at least 80 (own)
-     - 115.9
-     - 116.8
-     - 116.8
+     - 114.1
+     - 115.4
+     - 115.4
      - dB
      - extracted servo_core, schematic stages
-   * - Gain drift 5 to 50 kHz over -40 to 125 C (stretch)
-     - at most 2, missed
-     - 27.9
-     - 28.1
-     - 28.3
+   * - Gain drift 5 to 50 kHz over -40 to 125 C (stretch), combined models
+     - at most 2, missed (tool)
+     - 5.92
+     - 6.64
+     - 7.56
      - %
-     - model
+     - model, res_xhigh_po without its coefficient
+   * - Gain change 5 to 50 kHz from 25 C, combined models
+     - -2 to 2 (own), missed (tool)
+     - -7.55
+     - -6.63
+     - -5.91
+     - %
+     - extracted servo_core, schematic stages, res_xhigh_po without its coefficient
+   * - Gain change 5 to 50 kHz from 25 C, kit's own library
+     - -2 to 2 (`make drift-kit`)
+     - -1.15
+     - -0.50
+     - -0.50
+     - %
+     - schematic servo_core and stages, `make drift-kit` in the CI run
 
-Each phase margin is the worse of two operating points, 0 mV and the 10 mV test offset held by the servo. fx moves with the corners' resistor and capacitor values, because it is 1 / (2 pi (R3 + R4) C3); the model follows it within 0.06 %. The servo's loop gain is the model's, from the averaged gain of the chopped servo amplifier (104.7 dB at tt, 99.9 dB at ff_hot) and the load that the switched input pair puts on ina and inb (32 nS at tt). The current into the servo inputs does not meet the project's own limit of 3.5 pA, which the error budget allots to it (section 13).
+Each phase margin is the worse of two operating points, 0 mV and the 10 mV test offset held by the servo. fx moves with the corners' resistor and capacitor values, because it is 1 / (2 pi (R3 + R4) C3); the model follows it within 0.07 %. The servo's loop gain is the model's, from the averaged gain of the chopped servo amplifier (104.7 dB at tt, 99.9 dB at ff_hot) and the load that the switched input pair puts on ina and inb (32 nS at tt). The current into the servo inputs and the servo amplifier's headroom at ss_cold do not meet the project's own limits (section 13).
+
+The gain drift rows need res_xhigh_po's negative temperature coefficient, which the combined models loaded by the sign-off tool drop (ngspice ignores a coefficient on the model card of a resistor whose value is an expression). The kit's own ngspice library keeps it, and the same drift bench on that library stays within 1.15 % at every corner.
 
 6. Modes of operation
 =====================
@@ -364,7 +401,7 @@ With chop_clock running and servo_off = 0, the servo integrates the DC voltage a
 6.2 servo_off
 -------------
 
-While servo_off = 1, T-switches short each Cint, the servo amplifier sits in unity feedback, and both servo outputs stay at vref, so no offset is injected and the integrator holds no charge. With the 10 mV test offset applied, the servo outputs sit within 0.59 mV (tt), 0.81 mV (ss_cold) and 1.04 mV (ff_hot) of vref in the sign-off run, and the offset bench fails above 20 mV. On release the servo starts from zero and settles the channel's offset with its own time constant. The release bench applies the 10 mV test offset, holds the choppers in the crossed phase, and takes the time until the differential output stays within 10 mV of its final value (`make release`, `signoff sim` of 2026-12-20, extracted servo_core).
+While servo_off = 1, T-switches short each Cint, the servo amplifier sits in unity feedback, and both servo outputs stay at vref, so no offset is injected and the integrator holds no charge. With the 10 mV test offset applied, the servo outputs sit within 0.52 mV (tt), 1.01 mV (ss_cold) and 0.93 mV (ff_hot) of vref in the sign-off run, and the offset bench fails above 20 mV. On release the servo starts from zero and settles the channel's offset with its own time constant. The release bench applies the 10 mV test offset, holds the choppers in the crossed phase, and takes the time until the differential output stays within 10 mV of its final value (`make release`, `signoff sim` of 2026-12-21 on the circuit of 2151ae8, extracted servo_core).
 
 .. list-table::
    :header-rows: 1
@@ -377,11 +414,11 @@ While servo_off = 1, T-switches short each Cint, the servo amplifier sits in uni
      - 70.4
      - 0.24
    * - ss_cold
-     - 94.7
-     - 0.32
+     - 89.1
+     - 0.31
    * - ff_hot
-     - 53.0
-     - 0.16
+     - 54.0
+     - 0.17
 
 6.3 Hold and reset
 ------------------
@@ -427,7 +464,7 @@ The supply bench runs the whole channel with chop_clock driving the choppers at 
      - Unit
      - Source
    * - Channel, choppers clocked at 100 kHz
-     - 0.628
+     - 0.725
      - mA
      - supply bench, extracted servo_core, schematic stages
    * - Logic, power estimate of the flow at its worse corner (fast, 1.95 V, -40 C)
@@ -444,7 +481,7 @@ The specification's limit is 1.8 mA at tt.
 8. Noise
 ========
 
-ngspice has no periodic noise analysis, so the noise below is an estimate from .noise with the choppers held in the crossed phase and the servo running. The chopped servo's folded noise and the switches' sampled noise are not in it. It is referred to the coil EMF and includes the bench coil's own resistor noise (`make noise`, `signoff sim` of 2026-12-20, extracted servo_core).
+ngspice has no periodic noise analysis, so the noise below is an estimate from .noise with the choppers held in the crossed phase and the servo running. The chopped servo's folded noise and the switches' sampled noise are not in it. It is referred to the coil EMF and includes the bench coil's own resistor noise. The tt figure at 20 kHz is the sign-off run's, and the table comes from the noise bench at each corner (`signoff sim` noise of 2026-12-21 on the circuit of 2151ae8, extracted servo_core), whose tt figures equal the sign-off run's.
 
 The estimates are listed below at each corner.
 
@@ -458,30 +495,49 @@ The estimates are listed below at each corner.
      - ff_hot
    * - Input-referred noise density at 100 Hz (nV/rtHz)
      - 271
-     - 236
+     - 232
      - 335
    * - Input-referred noise density at 1 kHz (nV/rtHz)
      - 104
-     - 91.4
+     - 89.6
      - 125
    * - Input-referred noise density at 10 kHz (nV/rtHz)
-     - 48.0
-     - 41.2
-     - 60.3
+     - 47.6
+     - 40.3
+     - 59.4
    * - Input-referred noise density at 20 kHz (nV/rtHz)
-     - 41.1
-     - 34.9
-     - 52.6
+     - 40.6
+     - 34.1
+     - 51.6
    * - Output noise density at 1 kHz (uV/rtHz)
      - 25.5
-     - 29.4
-     - 22.0
+     - 30.7
+     - 22.6
    * - Output noise, 10 Hz to 100 kHz (mV rms)
      - 1.86
-     - 2.12
-     - 1.69
+     - 2.21
+     - 1.74
 
-The bench coil's own resistor noise is 18 nV/rtHz at 25 C, and the passives together give about 22.5 nV/rtHz. The input_noise row holds the figure at 20 kHz and tt to 45 nV/rtHz. The noise bench ranks every device's share of the output noise power at 20 kHz. At tt, A1's two NMOS loads give 23 % each (mostly flicker noise), the coil's resistor 19 % and A1's input pair 6 % each.
+The project's own row holds the input-referred noise at 20 kHz at 45 nV/rtHz or less at tt. The noise bench ranks every noise generator at 20 kHz, and its five largest at tt are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Device
+     - Input-referred (nV/rtHz)
+     - Share of the output noise power (%)
+   * - A1 load, each of two (xin.xmloadp, xin.xmloadn)
+     - 19.7
+     - 23.5
+   * - Bench coil resistor (xcoil.r_coil)
+     - 18.1
+     - 20.0
+   * - A1 input device, each of two (xin.xminp, xin.xminn)
+     - 9.9
+     - 6.0
+
+The coil's own resistor sets 18.1 nV/rtHz at 25 C. A1's loads are 23.25/8 um, with a gm below that of the 150/2.5 um input pair near weak inversion, and most of their noise at 20 kHz is still flicker noise.
 
 9. Supply rejection
 ===================
@@ -499,9 +555,9 @@ The figures are listed below, worst of 1, 10 and 100 kHz and both phases, with t
      - ss_cold
      - ff_hot
    * - Input-referred supply rejection (dB)
-     - 116.8
-     - 116.4
-     - 115.9
+     - 115.4
+     - 114.1
+     - 114.3
 
 .. image:: plots/supply_rejection.png
 
@@ -527,14 +583,14 @@ The pole-zero match and the servo residual offset over the 30 mismatch samples a
 11. Layout
 ==========
 
-servo_core is drawn by one Magic script in 596.6 by 302.7 um. The input pair is a common-centroid cross quad with dummies. Each Cint is 48 MIM units, interleaved with the other side's in common centroid inside a ring of dummy units. The chopper quads are symmetric, and every phase line crosses the whole switch row so that it couples into both input nodes alike. The other blocks are not drawn yet.
+servo_core is drawn by one Magic script in 596.6 by 302.7 um. The input pair is a common-centroid cross quad with dummies. Each Cint is 48 MIM units, interleaved with the other side's in common centroid inside a ring of dummy units. The chopper quads are symmetric, and every phase line crosses the whole switch row so that it couples into both input nodes alike. The other blocks, bias, input_stage, output_stage and pole_zero, are not drawn yet.
 
 .. image:: servo_core_layout.png
 
 12. Verification summary
 ========================
 
-The sign-off run judged every row of the specification and the project's own rows at the three corners, with 30 fixed-seed mismatch samples at tt where matching matters. Its verdicts were SIGNOFF OPEN for the channel (signoff/aros.toml), with 26 of 28 rows met and only the two servo input current rows open, both on the pending list, and SIGNOFF PASS for servo_core's layout (signoff/servo_core.toml): no DRC error in Magic or KLayout, an LVS match in netgen, a capacitance extraction, and the residual offset of the extracted cell at 42.2 uV against 100 uV. The stretch row gain_drift was printed unmet and gates nothing.
+The sign-off run judged every row of the specification and the project's own rows at the three corners, with 30 fixed-seed mismatch samples at tt where matching matters and at ss_cold for the second pole-zero row. Its verdicts were SIGNOFF OPEN for the channel (signoff/aros.toml), with 30 of 34 rows met and four open rows on the pending list (the two servo input current rows, the transistor drift row and the headroom row), and SIGNOFF PASS for servo_core's layout (signoff/servo_core.toml): no DRC error in Magic or KLayout, an LVS match in netgen, a capacitance extraction, and the residual offset of the extracted cell at 35.1 uV against 100 uV. The stretch row gain_drift was printed unmet and gates nothing. The same CI run ran `make drift-kit`, which met its 2 % at every corner. The run took 23 min 34 s of wall time on 8 cores.
 
 The logic passed its own self-checking testbench and its reset test in Icarus, and went through the stock OpenROAD flow for sky130hd with slow and fast corners and a 5 % derate: worst setup slack 498.4 ns, worst hold slack 0.19 ns, and no detailed-route violation.
 
@@ -567,10 +623,10 @@ The shortest bench of each block was also run once, outside CI, at eight crossin
 
 The items below are open in this release, each with its figure. signoff/pending holds the same list.
 
-- The DC current that the input chopper moves into each servo input is 5.42 pA (ina) and 5.44 pA (inb) at \|mean\| + 3 sigma on the extracted layout, against the 3.5 pA that the error budget allots to it. The same design gives 3.05 pA on its schematic. Three designs of the input chopper are recorded in AROS design failures, section 32, and a stronger last stage in each phase driver is the next to try.
-- The error budget's 3-sigma output offset with the spreads of the sign-off run is 18.4 mV, against its design target of 14 mV. The specification's output offset row, on the model, is met at 17.1 mV against 20 mV.
-- The stretch row gain_drift and the transistor drift row are unmet. With the kit's documented coefficients the mix of metal 1 in R1 and R3 and res_xhigh_po in R2 holds the 5 to 50 kHz gain within 0.7 % at tt and 1.4 % at ff_hot, but the combined models that the benches load give res_xhigh_po no temperature coefficient, so the benches show 6 to 7.5 % (AROS design failures, section 44).
-- The kit's metal 1 resistor has no mismatch model, so the pole-zero match over 30 samples holds no mismatch of the metal share of R1 and R3.
+- The gain drift rows read 5.9 to 7.6 % in the sign-off tool, whose combined models drop res_xhigh_po's temperature coefficient, so R2 reads flat over temperature. The same drift bench on the kit's own ngspice library (`make drift-kit`) gives -0.50 % (tt), -0.97 % (ss_cold) and -1.15 % (ff_hot). Both rows stay on the pending list with a reason that names the tool (AROS design failures, section 44).
+- The DC current that the input chopper moves into each servo input is 5.39 pA (ina) and 5.37 pA (inb) at \|mean\| + 3 sigma on the extracted layout, against the 3.5 pA that the error budget allots to it. Three designs of the input chopper are recorded in AROS design failures, section 32.
+- The error budget's 3-sigma output offset with the spreads of the sign-off run is 16.9 mV, against its design target of 14 mV. The specification's output offset row, on the model, is met at 15.8 mV against 20 mV.
+- At ss_cold the servo amplifier's tail keeps 74.8 mV above vdsat, its folded loads 94.8 mV and MNcasref 88.8 mV, against the 100 mV of the headroom row. Every tail, mirror and cascode of A1 and A2 keeps 107 mV or more. A design that met the row made the chopped servo transient more than four times slower and was reverted (AROS design failures, sections 50 and 58).
+- The kit's metal 1 resistor has no mismatch model, so the pole-zero mismatch runs see none from the metal share of R1 and R3.
 - The noise is an estimate from .noise with the choppers held (section 8).
-- At ss_cold the servo amplifier's tail, folded loads and MNcasref keep 75 to 95 mV above vdsat, against the 100 mV of the headroom_margin row. Every tail, mirror and cascode of A1 and A2 keeps 107 mV or more (AROS design failures, section 50).
-- Only servo_core is drawn. The bias cell and the two stages are simulated from their schematics with estimated wire loads.
+- Only servo_core is drawn. bias, input_stage, output_stage and pole_zero are simulated from their schematics with estimated wire loads, and each metal meander as an RC ladder with its estimated capacitance.

@@ -180,7 +180,7 @@ The channel as signed off, with servo_core extracted and the other leaves on the
    * - M3
      - At ss_cold the A1 and A2 tails sat 65 to 68 mV above vdsat and gave 1.57 times their reference instead of 1.96, so A1's bandwidth and the fp1 shift moved with the corner. MNcasref in the servo's PMOS-cascode bias was in triode at every corner.
      - medium
-     - The tails and mirrors of A1 and A2 run at a lower density, and MNcasref is sized to mirror. The servo amplifier's tail and folded loads still lack room at ss_cold.
+     - The tails and mirrors of A1 and A2 run at a lower current density and keep 107 mV or more at every corner. MNcasref is 10/2 um in weak inversion and mirrors at every corner (88.8 mV above vdsat at ss_cold). The servo amplifier's tail (74.8 mV) and folded loads (94.8 mV) still lack room at ss_cold. A design with low-Vt PMOS cascodes and wider ib mirrors met the row but slowed the chopped servo transient more than fourfold, and was reverted (AROS design failures, section 58).
      - headroom bench, row headroom_margin (at least 100 mV at every corner, pending for the servo amplifier); poles bench with 30 samples at ss_cold, row pole_zero_match_cold.
    * - M4
      - On the extracted servo_core the input chopper moves 0.52 pA into ina and 0.21 pA into inb with no mismatch, against 0.065 pA on the schematic, and the two input current rows miss at 5.4 pA.
