@@ -616,7 +616,7 @@ Four planted faults, each a patch applied to a copy, were run in the same sign-o
      - logic_bench
      - caught
 
-The shortest bench of each block was also run once, outside CI, at eight crossings that the specification's ranges allow beyond the three corners (`make crossed`, run of 2026-12-20): slow and fast transistors at both ends of temperature and supply, resistors and capacitors against the transistors, and skewed transistors. Every row that those benches feed was met at every crossing, and the servo amplifier's common-mode loop at sf and 125 C kept the least margin, 57.3 degrees.
+The shortest bench of each block was also run once, outside CI, at eight crossings that the specification's ranges allow beyond the three corners (`make crossed`, run of 2026-12-21 on the circuit of 2151ae8): slow and fast transistors at both ends of temperature and supply, resistors and capacitors against the transistors, and skewed transistors. A1's common-mode loop kept only 48.0 degrees at ss, -40 C with low resistors and 48.6 degrees at sf, 125 C, and four start-up and park runs ended in non-physical states with R2's res_xhigh_po in the negative branch of its model (AROS design failures, section 59). Every other row that those benches feed was met at every crossing.
 
 13. Open items
 ==============
@@ -629,4 +629,5 @@ The items below are open in this release, each with its figure. signoff/pending 
 - At ss_cold the servo amplifier's tail keeps 74.8 mV above vdsat, its folded loads 94.8 mV and MNcasref 88.8 mV, against the 100 mV of the headroom row. Every tail, mirror and cascode of A1 and A2 keeps 107 mV or more. A design that met the row made the chopped servo transient more than four times slower and was reverted (AROS design failures, sections 50 and 58).
 - The kit's metal 1 resistor has no mismatch model, so the pole-zero mismatch runs see none from the metal share of R1 and R3.
 - The noise is an estimate from .noise with the choppers held (section 8).
+- The crossed-corner run misses at some crossings: A1's common-mode phase margin falls to 48.0 degrees, and four start-up and park runs end in non-physical states of the kit's res_xhigh_po model (section 12).
 - Only servo_core is drawn. bias, input_stage, output_stage and pole_zero are simulated from their schematics with estimated wire loads, and each metal meander as an RC ladder with its estimated capacitance.

@@ -320,3 +320,8 @@ After R1, C1, R3 and C3 moved into the pole_zero leaf, the headroom bench, a com
 =====================================================================
 
 The second attempt on the servo amplifier's headroom made the PMOS cascodes low-Vt, widened MPcasref from 1 to 4 um and drew every ib mirror three times as wide at the same length. In `signoff sim` runs of 2026-12-21 it met the headroom row at every corner (107.8 mV at ss_cold, set by A1's tail, with the servo tail at 115.8 mV), kept every servo row, passed DRC and LVS, and gave 4.83 and 4.85 pA for the input current rows over 30 samples. The chopped unity-feedback transient became far slower, though. A 42.5 us run of servo_offset's sample 1 at tt took 53 s of CPU with the old servo_core and more than 207 s with the new one, stopped before its end, and the clean-clone CI run that carried it spent 844 s on one servo_offset sample, against about 75 s before. With 90 such runs in CI (servo_offset in both configurations and model_offset's own servo runs) this would have taken CI to well over an hour. The change was reverted and the row stays open. Which of the three changes costs the time was not found.
+
+59. Crossed corners after the quieter A1
+========================================
+
+The crossed-corner run of 2026-12-21 (`make crossed` on the circuit of 2151ae8) missed where the run before the new stages had met every row. A1's common-mode loop kept 48.0 degrees at ss, -40 C, 1.62 V with low resistors and capacitors and 48.6 degrees at sf, 125 C, 1.62 V, against 58.1 at tt. The wider input pair, the longer loads and the 60 uA common-mode tail moved that loop's crossover, and the locked corners do not reach these crossings. The start-up bench's 1 ms ramp at ss, -40 C, 1.98 V, at ss, -40 C with low resistors and at sf, 125 C ended with Vx near 17 kV and V1 below ground, and the offset bench's parked operating point at fs, -40 C, 1.98 V put one servo output 1.32 V below vref. No circuit reaches such states. The body of the kit's res_xhigh_po in R2 has a resistance that turns negative at a few hundred volts, so a step that overshoots there stays there. The 10 us ramps, the other operating points at those crossings and every locked corner are free of it. Neither miss is fixed. A1's common-mode loop needs more margin over the crossings, and the start-up and park runs need a way to keep the kit's res_xhigh_po out of its negative branch, for example a smaller voltage step per unit, before the crossed run can pass.

@@ -134,22 +134,22 @@ Before the park switches were added, the integrator wound up to the rails while 
 
 ### 3.2 Crossed corners
 
-The shortest bench of each block was run once, outside CI, at eight crossings that the specification's ranges allow (`make crossed`, configuration crossed/crossed.toml, run of 2026-12-20 with the extracted servo_core): ss at 125 C and 1.62 V, ss at -40 C and 1.98 V, ff at 125 C and 1.62 V, ff at -40 C and 1.98 V, ss at -40 C with low resistors and capacitors, ff at 125 C with high ones, sf at 125 C and 1.62 V, and fs at -40 C and 1.98 V. The benches were offset, stability, startup, stage_gain and supply_rejection. Every row that they feed was met at every crossing, and the worst figures are listed below.
+The shortest bench of each block was run once, outside CI, at eight crossings that the specification's ranges allow (`make crossed`, configuration crossed/crossed.toml, run of 2026-12-21 on the circuit of 2151ae8 with the extracted servo_core): ss at 125 C and 1.62 V, ss at -40 C and 1.98 V, ff at 125 C and 1.62 V, ff at -40 C and 1.98 V, ss at -40 C with low resistors and capacitors, ff at 125 C with high ones, sf at 125 C and 1.62 V, and fs at -40 C and 1.98 V. The benches were offset, stability, startup, stage_gain and supply_rejection. Unlike the run before these stages, this one misses at some crossings, and the table below lists the worst figure of each row.
 
 | Row | Limit | Worst | Crossing |
 |---|---|---|---|
-| Offset suppression (dB) | >= 70 | 75.7 | ff, 125 C, 1.62 V |
-| Servo outputs from vref while parked (mV) | <= 20 | 3.1 | ss, -40 C, res low |
-| Phase margin, input stage common mode (deg) | >= 55 | 60.2 | ss, -40 C, res low |
-| Phase margin, output stage common mode (deg) | >= 55 | 65.2 | sf, 125 C |
-| Phase margin, servo amplifier in its integrator (deg) | >= 55 | 64.4 | ss, -40 C, res low |
+| Offset suppression (dB) | >= 70 | 75.7, no figure at fs_cold | ff, 125 C, 1.62 V |
+| Servo outputs from vref while parked (mV) | <= 20 | 1323, missed | fs, -40 C, 1.98 V |
+| Phase margin, input stage common mode (deg) | >= 55 | 48.0, missed (48.6 at sf, 125 C) | ss, -40 C, res low |
+| Phase margin, output stage common mode (deg) | >= 55 | 56.2 | sf, 125 C |
+| Phase margin, servo amplifier in its integrator (deg) | >= 55 | 64.6 | ss, -40 C, res low |
 | Phase margin, servo amplifier common mode (deg) | >= 55 | 57.3 | sf, 125 C |
-| Phase margin, other loops (deg) | >= 55 | 82.3 | ff, 125 C, 1.62 V |
-| Bias current after supply ramps (uA) | 3 to 30 | 7.0 to 14.6 | ss, -40 C, 1.98 V (lowest) |
-| Output stage gain against R4/R2 (%) | +-1 | -0.49 | ff, 125 C, 1.62 V |
-| Supply rejection (dB) | >= 80 | 113.2 | ff, 125 C, res high |
+| Phase margin, other loops (deg) | >= 55 | 67.5 | ff, 125 C, 1.62 V |
+| Bias current after supply ramps (uA) | 3 to 30 | 7.9 to 14.6, no figure at three crossings | fs, -40 C, 1.98 V (lowest) |
+| Output stage gain against R4/R2 (%) | +-1 | -0.38 | ff, 125 C, 1.62 V |
+| Supply rejection (dB) | >= 80 | 111.9 | ss, 125 C, 1.62 V |
 
-The servo amplifier's common-mode loop at sf and 125 C keeps the least margin, 2.3 degrees above the limit.
+Two kinds of miss were found (AROS design failures, section 59). A1's common-mode loop keeps only 48.0 and 48.6 degrees at ss, -40 C with low resistors and at sf, 125 C. The start-up bench's 1 ms ramp at ss, -40 C and 1.98 V, at ss, -40 C with low resistors and at sf, 125 C, and the parked operating point at fs, -40 C, end in states that no circuit can reach, with R2's res_xhigh_po near 17 kV or a servo output below ground, because the kit's res_xhigh_po model turns its resistance negative at high voltage. Both stay open on the pending list.
 
 ### 3.3 Layout
 
