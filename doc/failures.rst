@@ -319,7 +319,7 @@ After R1, C1, R3 and C3 moved into the pole_zero leaf, the headroom bench, a com
 58. Servo amplifier headroom against the chopped transient's run time
 =====================================================================
 
-The second attempt on the servo amplifier's headroom made the PMOS cascodes low-Vt, widened MPcasref from 1 to 4 um and drew every ib mirror three times as wide at the same length. In `signoff sim` runs of 2026-12-21 it met the headroom row at every corner (107.8 mV at ss_cold, set by A1's tail, with the servo tail at 115.8 mV), kept every servo row, passed DRC and LVS, and gave 4.83 and 4.85 pA for the input current rows over 30 samples. The chopped unity-feedback transient became far slower, though. A 42.5 us run of servo_offset's sample 1 at tt took 53 s of CPU with the old servo_core and more than 207 s with the new one, stopped before its end, and the clean-clone CI run that carried it spent 844 s on one servo_offset sample, against about 75 s before. With 90 such runs in CI (servo_offset in both configurations and model_offset's own servo runs) this would have taken CI to well over an hour. The change was reverted and the row stays open. Runs of servo_offset on the schematics (`signoff sim --schematic`, two samples at tt, 2026-12-21) then took 47 to 50 s each for the old servo_core, for this design and for this design with regular-Vt cascodes alike, so the slow-down comes from the extraction of this design's drawn layout, not from its devices. A first look at the two extracted netlists found the same nodes and no node with less capacitance than before. The layout is the next place to look.
+The second attempt on the servo amplifier's headroom made the PMOS cascodes low-Vt, widened MPcasref from 1 to 4 um and drew every ib mirror three times as wide at the same length. In `signoff sim` runs of 2026-12-21 it met the headroom row at every corner (107.8 mV at ss_cold, set by A1's tail, with the servo tail at 115.8 mV), kept every servo row, passed DRC and LVS, and gave 4.83 and 4.85 pA for the input current rows over 30 samples. The chopped unity-feedback transient became far slower, though. A 42.5 us run of servo_offset's sample 1 at tt took 53 s of CPU with the old servo_core and more than 207 s with the new one, stopped before its end, and the clean-clone CI run that carried it spent 844 s on one servo_offset sample, against about 75 s before. With 90 such runs in CI (servo_offset in both configurations and model_offset's own servo runs) this would have taken CI to well over an hour. The change was reverted and the row stays open. Runs of servo_offset on the schematics (`signoff sim --schematic`, two samples at tt, 2026-12-21) then took 47 to 50 s each for the old servo_core, for this design and for this design with regular-Vt cascodes alike, so the slow-down comes from the extraction of this design's drawn layout, not from its devices. A first look at the two extracted netlists found the same nodes and no node with less capacitance than before. The low-Vt PMOS cascodes cause it once extracted: a 42.5 us run of sample 1 on this design's extracted netlist needed 133 093 Newton iterations for 8 021 time points, against 16 154 for 5 244 with the same netlist's eight cascode fingers set to regular Vt and 16 213 for 5 280 with the old layout (ngspice `rusage`, 2026-12-21). Regular-Vt cascodes with vbpc lifted further by a wider MPcasref are the next design to try.
 
 59. Crossed corners after the quieter A1
 ========================================
