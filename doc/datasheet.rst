@@ -626,7 +626,7 @@ The items below are open in this release, each with its figure. signoff/pending 
 - The gain drift rows read 5.9 to 7.6 % in the sign-off tool, whose combined models drop res_xhigh_po's temperature coefficient, so R2 reads flat over temperature. The same drift bench on the kit's own ngspice library (`make drift-kit`) gives -0.50 % (tt), -0.97 % (ss_cold) and -1.15 % (ff_hot). Both rows stay on the pending list with a reason that names the tool (AROS design failures, section 44).
 - The DC current that the input chopper moves into each servo input is 5.39 pA (ina) and 5.37 pA (inb) at \|mean\| + 3 sigma on the extracted layout, against the 3.5 pA that the error budget allots to it. Three designs of the input chopper are recorded in AROS design failures, section 32.
 - The error budget's 3-sigma output offset with the spreads of the sign-off run is 16.9 mV, against its design target of 14 mV. The specification's output offset row, on the model, is met at 15.8 mV against 20 mV.
-- At ss_cold the servo amplifier's tail keeps 74.8 mV above vdsat, its folded loads 94.8 mV and MNcasref 88.8 mV, against the 100 mV of the headroom row. Every tail, mirror and cascode of A1 and A2 keeps 107 mV or more. A design that met the row made the chopped servo transient more than four times slower and was reverted (AROS design failures, sections 50 and 58).
+- At ss_cold the servo amplifier's tail keeps 74.8 mV above vdsat, its folded loads 94.8 mV and MNcasref 88.8 mV, against the 100 mV of the headroom row. Every tail, mirror and cascode of A1 and A2 keeps 107 mV or more. A design that met the row was reverted, because its low-Vt cascodes, once extracted, made the chopped servo transient more than four times slower (AROS design failures, sections 50 and 58).
 - The kit's metal 1 resistor has no mismatch model, so the pole-zero mismatch runs see none from the metal share of R1 and R3.
 - The noise is an estimate from .noise with the choppers held (section 8).
 - The crossed-corner run misses at some crossings: A1's common-mode phase margin falls to 48.0 degrees, and four start-up and park runs end in non-physical states of the kit's res_xhigh_po model (section 12).

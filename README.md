@@ -182,6 +182,6 @@ The gain drift rows, the stretch row gain_drift on the model and the project's o
 
 The DC current that the input chopper moves into each servo input is not met on the extracted layout. Its rows hold \|mean\| + 3 sigma at 3.5 pA, the value that the error budget allots, and the run above gave 5.39 pA (ina) and 5.37 pA (inb), with a sigma of 1.64 pA. Three designs of the input chopper are recorded in AROS design failures, section 32. Through Rs the current reaches the output at about 1.4 mV per pA. The specification's output offset row is met on the model at 15.8 mV.
 
-The servo amplifier's tail keeps 74.8 mV above vdsat at ss_cold, against the 100 mV of the headroom row, and its folded loads and MNcasref 94.8 and 88.8 mV. A1 and A2 keep 107 mV or more at every corner. A design with low-Vt PMOS cascodes and ib mirrors three times as wide met the row, but made the chopped servo transient more than four times slower and was reverted (AROS design failures, sections 50 and 58).
+The servo amplifier's tail keeps 74.8 mV above vdsat at ss_cold, against the 100 mV of the headroom row, and its folded loads and MNcasref 94.8 and 88.8 mV. A1 and A2 keep 107 mV or more at every corner. A design with low-Vt PMOS cascodes and ib mirrors three times as wide met the row, but its low-Vt cascodes, once extracted, made the chopped servo transient more than four times slower, so it was reverted. Regular-Vt cascodes with a higher cascode bias are the next design to try (AROS design failures, sections 50 and 58).
 
 Only servo_core is drawn. bias, input_stage, output_stage and pole_zero are simulated from their schematics.
