@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -78,12 +77,7 @@ def run(corner, folder, netlists):
     (folder / "cells.spice").write_text(cells(netlists))
     deck = folder / "run.sp"
     deck.write_text(spicerun.compose(DECK, folder / "header.spice", folder / "cells.spice", folder))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    faults = [match.group(0).strip() for match in spicerun.FAULTS.finditer(log)]
-    if done.returncode != 0 or faults:
-        raise BenchError(f"{corner}: ngspice failed ({faults[:2] or f'exit {done.returncode}'}); see {folder / 'run.log'}")
+    spicerun.simulate(deck, folder / "run.log", corner)
     return dict(drift.run(folder))
 
 

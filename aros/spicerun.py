@@ -73,8 +73,12 @@ def run(deck, name, params=None, control=()):
         raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set: run this through the sign-off tool")
     path = folder / f"{name}.sp"
     path.write_text(compose(deck, header, netlist, folder, params, control))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1800)
-    log = folder / f"{name}.log"
+    return simulate(path, folder / f"{name}.log", name)
+
+
+def simulate(path, log, name):
+    """Run a composed deck in its own folder; return its log, or raise on any fault."""
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True, timeout=1800)
     log.write_text(done.stdout + done.stderr)
     faults = [match.group(0).strip() for match in FAULTS.finditer(done.stdout + done.stderr)]
     if done.returncode != 0 or faults:
