@@ -375,7 +375,9 @@ C {devices/lab_pin.sym} 1850 -280 0 0 {name=l39 sig_type=std_logic lab=outn,r4_p
 C {devices/lab_pin.sym} 1850 -220 0 0 {name=l40 sig_type=std_logic lab=r4_p[18:0],sump}
 C {devices/lab_pin.sym} 1830 -250 0 0 {name=l41 sig_type=std_logic lab=vss}
 N 920 -900 960 -900 {lab=sump}
-N 960 -900 960 -150 {lab=sump}
+N 960 -900 960 -280 {lab=sump}
+N 960 -280 960 -150 {lab=sump}
+N 960 -280 1020 -280 {lab=sump}
 N 960 -150 900 -150 {lab=sump}
 
 C {devices/iopin.sym} 1180 100 2 0 {name=p4 lab=sumn}
@@ -408,7 +410,9 @@ C {devices/lab_pin.sym} 1850 -30 0 0 {name=l49 sig_type=std_logic lab=outp,r4_n[
 C {devices/lab_pin.sym} 1850 30 0 0 {name=l50 sig_type=std_logic lab=r4_n[18:0],sumn}
 C {devices/lab_pin.sym} 1830 0 0 0 {name=l51 sig_type=std_logic lab=vss}
 N 1280 -900 1240 -900 {lab=sumn}
-N 1240 -900 1240 100 {lab=sumn}
+N 1240 -900 1240 -280 {lab=sumn}
+N 1240 -280 1240 100 {lab=sumn}
+N 1180 -280 1240 -280 {lab=sumn}
 N 1240 100 1180 100 {lab=sumn}
 
 T {Common-mode feedback} 2440 -1220 0 0 0.35 0.35 {}
@@ -633,3 +637,35 @@ N 3800 -900 3800 -800 {lab=vtop}
 N 3800 -800 3860 -800 {lab=vtop}
 N 3860 -870 3860 -800 {lab=vtop}
 N 3860 -800 3860 -680 {lab=vtop}
+C {sky130_fd_pr/diode.sym} 1020 -250 0 0 {name=Dantp
+model=diode_pw2nd_05v5
+area=0.2025
+perim=1.8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -220 0 0 {name=l120 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/diode.sym} 1180 -250 0 0 {name=Dantn
+model=diode_pw2nd_05v5
+area=0.2025
+perim=1.8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 -220 0 0 {name=l121 sig_type=std_logic lab=vss}
+T {Antenna diodes, 0.45 x 0.45 um.\nThe summing nodes reach the gates through long wires\nand otherwise have no junction.} 1030 -210 0 0 0.2 0.2 {}
+N 1620 -280 1680 -280 {lab=r2j_p}
+C {sky130_fd_pr/diode.sym} 1620 -250 0 0 {name=Djp
+model=diode_pw2nd_05v5
+area=0.2025
+perim=1.8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -220 0 0 {name=l122 sig_type=std_logic lab=vss}
+N 1620 -30 1680 -30 {lab=r2j_n}
+C {sky130_fd_pr/diode.sym} 1620 0 0 0 {name=Djn
+model=diode_pw2nd_05v5
+area=0.2025
+perim=1.8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 30 0 0 {name=l123 sig_type=std_logic lab=vss}
+T {Djp and Djn keep both ends of R2x within a junction of the rails.\nThe kit's model turns R2x negative beyond about 360 V, and a\nsimulation that steps there stays there (AROS design failures, section 60).} 1420 80 0 0 0.2 0.2 {}

@@ -325,3 +325,8 @@ The second attempt on the servo amplifier's headroom made the PMOS cascodes low-
 ========================================
 
 The crossed-corner run of 2026-12-21 (`make crossed` on the circuit of 2151ae8) missed where the run before the new stages had met every row. A1's common-mode loop kept 48.0 degrees at ss, -40 C, 1.62 V with low resistors and capacitors and 48.6 degrees at sf, 125 C, 1.62 V, against 58.1 at tt. The wider input pair, the longer loads and the 60 uA common-mode tail moved that loop's crossover, and the locked corners do not reach these crossings. The start-up bench's 1 ms ramp at ss, -40 C, 1.98 V, at ss, -40 C with low resistors and at sf, 125 C ended with Vx near 17 kV and V1 below ground, and the offset bench's parked operating point at fs, -40 C, 1.98 V put one servo output 1.32 V below vref. No circuit reaches such states. The body of the kit's res_xhigh_po in R2 has a resistance that turns negative at a few hundred volts, so a step that overshoots there stays there. The 10 us ramps, the other operating points at those crossings and every locked corner are free of it. Neither miss is fixed. A1's common-mode loop needs more margin over the crossings, and the start-up and park runs need a way to keep the kit's res_xhigh_po out of its negative branch, for example a smaller voltage step per unit, before the crossed run can pass.
+
+60. Start-up and park runs caught in res_xhigh_po's negative branch
+===================================================================
+
+The states of failure 59 came from a single time step. In the 1 ms ramp at sf, 125 C, 1.62 V, one step near 527 us (vdd about 0.85 V) put vxn at 244 V, and from there R2xn's body sat past the point where the kit's voltage term makes its resistance negative (about 360 V for this unit), so the step settled at 38 kV and stayed. The run repeats only with the sign-off's start-up file (`ngbehavior=hsa`), and only when the 10 us ramp runs first in the same ngspice process. The summing nodes and the node between R2's res_high_po units and R2x had no junction, so nothing in the model bounded them. Antenna diodes on the summing nodes alone cleared three of the four crossings, but at ss, -40 C with low resistors the next step left vxn clamped near 10 V and put the node inside R2 at -614 V, again with R2x negative. A 0.45 by 0.45 um diode from vss now sits on each summing node (Dantp, Dantn) and on each node between R2's units and R2x (Djp, Djn), so both ends of R2x stay within a junction of the rails. The four reverse-biased junctions add about 0.2 fF each and leak far less than the input current that the budget carries.
