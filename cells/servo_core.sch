@@ -16,7 +16,7 @@ C {devices/iopin.sym} -1260 -940 0 0 {name=p12 lab=vss}
 T {Bias} -1140 -1000 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1100 -900 0 0 {name=MPbias
 L=2
-W=20
+W=60
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -28,7 +28,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {10 uA diode, 5 um fingers} -1150 -850 0 0 0.2 0.2 {}
+T {10 uA diode, 15 um fingers, low density
+so every ib mirror keeps 100 mV above vdsat cold} -1150 -850 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -1080 -930 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -1080 -900 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} -1120 -900 0 0 {name=l3 lab=ib}
@@ -36,7 +37,7 @@ C {devices/lab_pin.sym} -1080 -870 0 1 {name=l4 lab=ib}
 
 C {sky130_fd_pr/pfet_01v8.sym} -900 -900 0 0 {name=MPcasbias
 L=2
-W=10
+W=30
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -76,7 +77,7 @@ N -880 -830 -880 -790 {lab=vbnm}
 
 C {sky130_fd_pr/pfet_01v8.sym} -700 -900 0 0 {name=MPcasref
 L=2
-W=1
+W=1.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -102,7 +103,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {long diode, sets load Vsd} -760 -990 0 0 0.2 0.2 {}
+T {diode, sets vbpc so that the loads and
+MNcasref keep equal room cold} -760 -990 0 0 0.2 0.2 {}
 T {weak inversion, so vdsat stays under vbpc cold} -760 -700 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -680 -930 0 1 {name=l12 lab=vdd}
 C {devices/lab_pin.sym} -680 -900 0 1 {name=l13 lab=vdd}
@@ -129,7 +131,7 @@ N -1080 -480 -980 -480 {lab=inb}
 
 C {sky130_fd_pr/pfet_01v8.sym} -600 -900 0 0 {name=MPtail
 L=2
-W=40
+W=120
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -196,7 +198,7 @@ N -460 -500 -480 -500 {lab=gn}
 T {Folded cascode with current-domain choppers} -340 -1060 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -900 0 0 {name=MPloadb
 L=2
-W=10
+W=30
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -210,7 +212,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} -180 -900 0 0 {name=MPloada
 L=2
-W=10
+W=30
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -371,7 +373,7 @@ C {devices/lab_pin.sym} -520 -220 0 0 {name=l53 lab=vss}
 T {Second stage and Miller compensation} 560 -1060 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -900 0 0 {name=MPoutp
 L=2
-W=30
+W=90
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -437,7 +439,7 @@ N 760 -760 760 -300 {lab=intp}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -900 0 0 {name=MPoutn
 L=2
-W=30
+W=90
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -539,7 +541,7 @@ N 1160 -170 1160 300 {lab=intn}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1350 -900 0 0 {name=MPcmtail
 L=2
-W=15
+W=45
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -767,8 +769,8 @@ T {vbnc sits one cascode Vgs above a fixed share of an output-device Vgs,
 so the cascodes follow the second stage's input over temperature} -1720 -1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1700 -900 0 0 {name=MPdiv
 L=2
-W=20
-nf=4
+W=60
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -827,7 +829,7 @@ N -1580 -710 -1580 -680 {lab=vbnx}
 
 C {sky130_fd_pr/pfet_01v8.sym} -1500 -900 0 0 {name=MPcasrep
 L=2
-W=2.5
+W=7.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

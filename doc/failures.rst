@@ -325,3 +325,8 @@ The second attempt on the servo amplifier's headroom made the PMOS cascodes low-
 ========================================
 
 The crossed-corner run of 2026-12-21 (`make crossed` on the circuit of 2151ae8) missed where the run before the new stages had met every row. A1's common-mode loop kept 48.0 degrees at ss, -40 C, 1.62 V with low resistors and capacitors and 48.6 degrees at sf, 125 C, 1.62 V, against 58.1 at tt. The wider input pair, the longer loads and the 60 uA common-mode tail moved that loop's crossover, and the locked corners do not reach these crossings. The start-up bench's 1 ms ramp at ss, -40 C, 1.98 V, at ss, -40 C with low resistors and at sf, 125 C ended with Vx near 17 kV and V1 below ground, and the offset bench's parked operating point at fs, -40 C, 1.98 V put one servo output 1.32 V below vref. No circuit reaches such states. The body of the kit's res_xhigh_po in R2 has a resistance that turns negative at a few hundred volts, so a step that overshoots there stays there. The 10 us ramps, the other operating points at those crossings and every locked corner are free of it. Neither miss is fixed. A1's common-mode loop needs more margin over the crossings, and the start-up and park runs need a way to keep the kit's res_xhigh_po out of its negative branch, for example a smaller voltage step per unit, before the crossed run can pass.
+
+60. Servo amplifier headroom with regular-Vt cascodes
+=====================================================
+
+The third design keeps the PMOS cascodes at regular Vt and draws every ib mirror three times as wide at the same length, as section 58 did. At ss_cold the bias cell gives the servo 6.9 uA, the cascodes' Vsg is 1.25 V and the load chopper drops 12 mV, which leaves the folded loads and MNcasref 0.36 V between them. The wider mirrors cut the loads' vdsat from 117 to 76 mV, so that room now holds both margins with their vdsat. MPcasref's width sets how it is shared, and it moves fast at this width, because its Vsg falls by about 11 mV for every 0.1 um. With 1 um the schematic gave the loads 132 mV and MNcasref 88 mV, with 2 um 66 mV and 171 mV, and with 1.2 um 113 mV and 111 mV. MPcasref is now W/L 1.2/2 um. On the extracted servo_core the headroom row reads 181.9 mV at tt, 107.7 mV at ss_cold (A1's tail) and 145.8 mV at ff_hot, and at ss_cold the servo keeps 115.8 mV on its tail, 117.5 mV on its loads and 112.2 mV on MNcasref (`signoff sim` headroom, 2026-12-21). DRC and LVS pass. The chopped transient costs what it did before. Sample 1 of servo_offset at tt needed 90 002 Newton iterations for 22 657 accepted time points in 68.1 s of analysis, against 83 985 for 21 279 in 63.9 s with the old layout (ngspice `rusage`, both decks run side by side). Over 30 samples at tt the residual offset is 36.0 uV and the input currents are 4.68 and 4.66 pA (\|mean\| + 3 sigma, sigma 1.44 pA), against 5.39 and 5.37 pA before, at 82 s of analysis a sample. The offset, stability, supply rejection and start-up rows hold at every corner.

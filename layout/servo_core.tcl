@@ -766,25 +766,25 @@ ring psd [expr {$x_row - 1.3}] [expr {$y4 - 2.5}] [expr {$e + 1.3}] [expr {$trk(
 # ----------------------------------------------------------------------------
 # PMOS cascodes and mirrors, one well on vdd
 # ----------------------------------------------------------------------------
-# the MPcasref diode; MPcasn and MPcasp on vbpc, 4 x 8 um each in ABBA, L 2 um;
-# MPdiv (4 x 5 um) and MPcasrep (2.5 um) on ib
+# the MPcasref diode (1.2 um); MPcasn and MPcasp on vbpc, 4 x 8 um each in
+# ABBA, L 2 um; MPdiv (8 x 7.5 um) and MPcasrep (7.5 um) on ib
 set y2 [expr {$trk(r3.rail) + 4.8}]
 row r2 vdd $y2 8 {pcn s1n s1p pcp vbpc vbnd vbnc} {vbpc ib}
-set e [strip r2 p $x_row 1 2 {vdd vbpc vbpc}]
+set e [strip r2 p $x_row 1.2 2 {vdd vbpc vbpc}]
 set e [strip r2 p [expr {$e + 2}] 8 2 {pcn vbpc s1n vbpc pcn | pcp vbpc s1p vbpc pcp vbpc s1p vbpc pcp |
     pcn vbpc s1n vbpc pcn}]
-set e [strip r2 p [expr {$e + 2}] 5 2 {vdd ib vbnd ib vdd ib vbnd ib vdd}]
-set e2 [strip r2 p [expr {$e + 1}] 2.5 2 {vdd ib vbnc}]
+set e [strip r2 p [expr {$e + 2}] 7.5 2 {vdd ib vbnd ib vdd ib vbnd ib vdd ib vbnd ib vdd ib vbnd ib vdd}]
+set e2 [strip r2 p [expr {$e + 1}] 7.5 2 {vdd ib vbnc}]
 
-# mirrors on ib, L 2 um, 5 um fingers: MPoutp (6), MPloada and MPloadb (2 each)
+# mirrors on ib, L 2 um, 15 um fingers: MPoutp (6), MPloada and MPloadb (2 each)
 # and MPoutn (6), mirror-symmetric, a dummy at each end
-row r1b vdd [expr {$trk(r2.rail) + 2.2}] 5 {ao_p pla plb ao_n} {ib}
-set e [strip r1b p $x_row 5 2 {vdd vdd vdd ib ao_p ib vdd ib ao_p ib vdd ib ao_p ib vdd ib pla ib vdd
+row r1b vdd [expr {$trk(r2.rail) + 2.2}] 15 {ao_p pla plb ao_n} {ib}
+set e [strip r1b p $x_row 15 2 {vdd vdd vdd ib ao_p ib vdd ib ao_p ib vdd ib ao_p ib vdd ib pla ib vdd
     ib plb ib vdd ib ao_n ib vdd ib ao_n ib vdd ib ao_n ib vdd vdd vdd}]
 
 # mirrors on ib: MPcmtail (3), MPcasbias (2), the MPbias diode (4) and MPtail (8)
-row r1 vdd [expr {$trk(r1b.rail) + 2.8}] 5 {cmtail vbnm ib tail} {ib}
-strip r1 p $x_row 5 2 {cmtail ib vdd ib cmtail ib vdd ib vbnm ib vdd ib ib ib vdd ib ib ib vdd
+row r1 vdd [expr {$trk(r1b.rail) + 2.8}] 15 {cmtail vbnm ib tail} {ib}
+strip r1 p $x_row 15 2 {cmtail ib vdd ib cmtail ib vdd ib vbnm ib vdd ib ib ib vdd ib ib ib vdd
     ib tail ib vdd ib tail ib vdd ib tail ib vdd ib tail ib vdd}
 set e [expr {max($e, $e2)}]
 foreach r {r2 r1b r1} { rail $r nsd [expr {$x_row - 0.5}] [expr {$e + 0.5}] }
