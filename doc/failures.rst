@@ -330,3 +330,8 @@ The crossed-corner run of 2026-12-21 (`make crossed` on the circuit of 2151ae8) 
 ===================================================================
 
 The states of failure 59 came from a single time step. In the 1 ms ramp at sf, 125 C, 1.62 V, one step near 527 us (vdd about 0.85 V) put vxn at 244 V, and from there R2xn's body sat past the point where the kit's voltage term makes its resistance negative (about 360 V for this unit), so the step settled at 38 kV and stayed. The run repeats only with the sign-off's start-up file (`ngbehavior=hsa`), and only when the 10 us ramp runs first in the same ngspice process. The summing nodes and the node between R2's res_high_po units and R2x had no junction, so nothing in the model bounded them. Antenna diodes on the summing nodes alone cleared three of the four crossings, but at ss, -40 C with low resistors the next step left vxn clamped near 10 V and put the node inside R2 at -614 V, again with R2x negative. A 0.45 by 0.45 um diode from vss now sits on each summing node (Dantp, Dantn) and on each node between R2's units and R2x (Djp, Djn), so both ends of R2x stay within a junction of the rails. The four reverse-biased junctions add about 0.2 fF each and leak far less than the input current that the budget carries.
+
+61. Servo amplifier headroom with regular-Vt cascodes
+=====================================================
+
+The third design keeps the PMOS cascodes at regular Vt and draws every ib mirror three times as wide at the same length, as section 58 did. At ss_cold the bias cell gives the servo 6.9 uA, the cascodes' Vsg is 1.25 V and the load chopper drops 12 mV, which leaves the folded loads and MNcasref 0.36 V between them. The wider mirrors cut the loads' vdsat from 117 to 76 mV, so that room now holds both margins with their vdsat. MPcasref's width sets how it is shared, and it moves fast at this width, because its Vsg falls by about 11 mV for every 0.1 um. With 1 um the schematic gave the loads 132 mV and MNcasref 88 mV, with 2 um 66 mV and 171 mV, and with 1.2 um 113 mV and 111 mV. MPcasref is now W/L 1.2/2 um. On the extracted servo_core the headroom row reads 181.9 mV at tt, 107.7 mV at ss_cold (A1's tail) and 145.8 mV at ff_hot, and at ss_cold the servo keeps 115.8 mV on its tail, 117.5 mV on its loads and 112.2 mV on MNcasref (`signoff sim` headroom, 2026-12-21). DRC and LVS pass. The chopped transient costs what it did before. Sample 1 of servo_offset at tt needed 90 002 Newton iterations for 22 657 accepted time points in 68.1 s of analysis, against 83 985 for 21 279 in 63.9 s with the old layout (ngspice `rusage`, both decks run side by side). Over 30 samples at tt the residual offset is 36.0 uV and the input currents are 4.68 and 4.66 pA (\|mean\| + 3 sigma, sigma 1.44 pA), against 5.39 and 5.37 pA before, at 82 s of analysis a sample. The offset, stability, supply rejection and start-up rows hold at every corner.
