@@ -421,23 +421,23 @@ N 3260 -600 3260 -500 {lab=cm_dump}
 N 3260 -500 3240 -500 {lab=cm_dump}
 
 C {sky130_fd_pr/res_high_po.sym} 2400 -650 0 0 {name=Rsensep
-W=0.69
-L=211.6
+W=0.35
+L=2057
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 -650 0 0 {name=Csensep model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 2680 -650 0 0 {name=Rsensen
-W=0.69
-L=211.6
+W=0.35
+L=2057
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2820 -650 0 0 {name=Csensen model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-T {100 kohm CM sense} 2340 -550 0 0 0.2 0.2 {}
-T {0.5 pF, cancels the sense pole} 2340 -525 0 0 0.2 0.2 {}
-T {100 kohm CM sense} 2620 -550 0 0 0.2 0.2 {}
-T {0.5 pF, cancels the sense pole} 2620 -525 0 0 0.2 0.2 {}
+T {2 Mohm CM sense} 2340 -550 0 0 0.2 0.2 {}
+T {0.5 pF, sense above 100 kHz} 2340 -525 0 0 0.2 0.2 {}
+T {2 Mohm CM sense} 2620 -550 0 0 0.2 0.2 {}
+T {0.5 pF, sense above 100 kHz} 2620 -525 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2380 -650 0 0 {name=l48 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2660 -650 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2400 -720 0 0 {name=l50 sig_type=std_logic lab=outp}
@@ -458,4 +458,10 @@ N 2680 -580 2820 -580 {lab=cm_sense}
 N 2820 -620 2820 -580 {lab=cm_sense}
 N 2820 -580 2900 -580 {lab=cm_sense}
 N 2900 -580 2900 -800 {lab=cm_sense}
+N 2900 -580 2900 -550 {lab=cm_sense}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -520 0 0 {name=Cdivider model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2900 -490 0 0 {name=l52 sig_type=std_logic lab=vss}
+T {0.5 pF halves the CM loop gain
+at its crossover. The 2 Mohm sense
+puts the divider's lag far below it.} 2620 -490 0 0 0.2 0.2 {}
 N 2900 -800 2960 -800 {lab=cm_sense}
