@@ -344,9 +344,9 @@ N 3000 -900 3000 -830 {lab=cm_tail}
 N 3200 -900 3200 -830 {lab=cm_tail}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2980 -800 0 0 {name=Mcmsense
-W=80
-L=2
-nf=4
+W=20
+L=0.5
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -357,9 +357,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3220 -800 0 1 {name=Mcmref
-W=80
-L=2
-nf=4
+W=20
+L=0.5
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -369,7 +369,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-T {30 uA CM sense half} 3020 -750 0 0 0.2 0.2 {}
+T {30 uA CM sense half, W/L 40 on
+a small gate for little sense lag} 3020 -750 0 0 0.2 0.2 {}
 T {30 uA reference half} 3240 -750 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3000 -800 0 1 {name=l41 sig_type=std_logic lab=cm_tail}
 C {devices/lab_pin.sym} 3200 -800 0 0 {name=l42 sig_type=std_logic lab=cm_tail}
@@ -421,23 +422,23 @@ N 3260 -600 3260 -500 {lab=cm_dump}
 N 3260 -500 3240 -500 {lab=cm_dump}
 
 C {sky130_fd_pr/res_high_po.sym} 2400 -650 0 0 {name=Rsensep
-W=0.35
-L=2057
+W=0.69
+L=211.6
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 -650 0 0 {name=Csensep model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 2680 -650 0 0 {name=Rsensen
-W=0.35
-L=2057
+W=0.69
+L=211.6
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2820 -650 0 0 {name=Csensen model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-T {2 Mohm CM sense} 2340 -550 0 0 0.2 0.2 {}
-T {0.5 pF, sense above 100 kHz} 2340 -525 0 0 0.2 0.2 {}
-T {2 Mohm CM sense} 2620 -550 0 0 0.2 0.2 {}
-T {0.5 pF, sense above 100 kHz} 2620 -525 0 0 0.2 0.2 {}
+T {100 kohm CM sense} 2340 -550 0 0 0.2 0.2 {}
+T {0.5 pF, cancels the sense pole} 2340 -525 0 0 0.2 0.2 {}
+T {100 kohm CM sense} 2620 -550 0 0 0.2 0.2 {}
+T {0.5 pF, cancels the sense pole} 2620 -525 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2380 -650 0 0 {name=l48 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2660 -650 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2400 -720 0 0 {name=l50 sig_type=std_logic lab=outp}
@@ -458,10 +459,4 @@ N 2680 -580 2820 -580 {lab=cm_sense}
 N 2820 -620 2820 -580 {lab=cm_sense}
 N 2820 -580 2900 -580 {lab=cm_sense}
 N 2900 -580 2900 -800 {lab=cm_sense}
-N 2900 -580 2900 -550 {lab=cm_sense}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -520 0 0 {name=Cdivider model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2900 -490 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {0.5 pF halves the CM loop gain
-at its crossover. The 2 Mohm sense
-puts the divider's lag far below it.} 2620 -490 0 0 0.2 0.2 {}
 N 2900 -800 2960 -800 {lab=cm_sense}
