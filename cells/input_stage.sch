@@ -344,8 +344,8 @@ N 3000 -900 3000 -830 {lab=cm_tail}
 N 3200 -900 3200 -830 {lab=cm_tail}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2980 -800 0 0 {name=Mcmsense
-W=20
-L=0.5
+W=14
+L=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -357,8 +357,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3220 -800 0 1 {name=Mcmref
-W=20
-L=0.5
+W=14
+L=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -369,8 +369,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-T {30 uA CM sense half, W/L 40 on
-a small gate for little sense lag} 3020 -750 0 0 0.2 0.2 {}
+T {30 uA CM sense half, small gate
+for little lag, tail room as A1's} 3020 -750 0 0 0.2 0.2 {}
 T {30 uA reference half} 3240 -750 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3000 -800 0 1 {name=l41 sig_type=std_logic lab=cm_tail}
 C {devices/lab_pin.sym} 3200 -800 0 0 {name=l42 sig_type=std_logic lab=cm_tail}

@@ -325,3 +325,29 @@ The second attempt on the servo amplifier's headroom made the PMOS cascodes low-
 ========================================
 
 The crossed-corner run of 2026-12-21 (`make crossed` on the circuit of 2151ae8) missed where the run before the new stages had met every row. A1's common-mode loop kept 48.0 degrees at ss, -40 C, 1.62 V with low resistors and capacitors and 48.6 degrees at sf, 125 C, 1.62 V, against 58.1 at tt. The wider input pair, the longer loads and the 60 uA common-mode tail moved that loop's crossover, and the locked corners do not reach these crossings. The start-up bench's 1 ms ramp at ss, -40 C, 1.98 V, at ss, -40 C with low resistors and at sf, 125 C ended with Vx near 17 kV and V1 below ground, and the offset bench's parked operating point at fs, -40 C, 1.98 V put one servo output 1.32 V below vref. No circuit reaches such states. The body of the kit's res_xhigh_po in R2 has a resistance that turns negative at a few hundred volts, so a step that overshoots there stays there. The 10 us ramps, the other operating points at those crossings and every locked corner are free of it. Neither miss is fixed. A1's common-mode loop needs more margin over the crossings, and the start-up and park runs need a way to keep the kit's res_xhigh_po out of its negative branch, for example a smaller voltage step per unit, before the crossed run can pass.
+
+60. Common-mode feedforward across A1's loop break
+==================================================
+
+Capacitors from A1's common-mode sense node to the first-stage outputs pass the sensed common mode straight into the Miller nodes, which gives the common-mode loop alone a zero. With 0.5 pF on each side and the sense capacitors raised from 0.5 to 2 pF, pm_input_cm read 58.6 degrees at ss, -40 C with low resistors, 59.0 at sf, 125 C and 67.4 at tt. At fs, -40 C, though, the loop gain fell to -33 dB near 16 MHz and rose again to 0 dB near 250 MHz, so the margin read -197 degrees, and with 1 pF the same happened at ss_cold and at ff, -40 C. The sense capacitors, the feedforward capacitors and the Miller capacitors form a passive path from the load side of the loop break to its driven side, which the probe counts as loop gain. The larger sense capacitors also load A1's outputs and lowered its differential unity-gain frequency by 2.8 % at tt, which moves the fp1 shift that R3 is trimmed against. The feedforward was dropped. These runs, and the others of sections 60 to 63 unless they name `signoff sim`, used copies of the stability and startup decks as `signoff sim` writes them, cut down to A1's two probes or to the 1 ms ramp.
+
+61. Common-mode Miller capacitors and a false operating point
+=============================================================
+
+A second set of Miller capacitors, from each Miller node to its own zero node and to the other side's, cancels for differential signals and adds to the common-mode Miller capacitance alone. With 0.5 pF in each of the four, pm_input_cm read 52.9 degrees at ss, -40 C with low resistors and 61.8 at tt, and with 1 pF 56.7 and 64.7, while A1's differential unity-gain frequency fell by 1.6 and 5.2 % at tt. At sf, 125 C the operating point with the 10 mV test offset settled with V1 at 2.65 V, above the supply, with either size. A capacitor does not change a DC solution, so this is the false operating point of R2's res_xhigh_po (section 59) reached along another path of the solver. A CMFB diode and its copy of a quarter of the area (W/L 11.25/4 um) raised the margin by 2 to 5 degrees, but met the same false point at sf, 125 C once combined with a smaller sense pair. Both were dropped.
+
+62. Slow common-mode sense against the supply ramp
+==================================================
+
+At ss, -40 C with low resistors the common-mode loop crossed at 4.3 MHz with 39 degrees of phase beyond its integrator's 90, taken stage by stage from the node voltages of a voltage injection: 22 degrees at the CMFB diode node, whose three 8 um long gates hold about 3 pF, 8 degrees at the sense node and 8 degrees in the second stage. The low capacitor corner raises the crossover through the Miller capacitors and shrinks the 0.5 pF sense capacitors against the sense pair's gate. Sense capacitors of 2 pF alone gave 55.2 degrees, and a 1 pF capacitor from the sense node to vss with the 100 kohm sense resistors put its pole under the crossover and gave 33.7 degrees, as in section 54.
+
+Sense resistors of 2 Mohm (res_high_po, W/L 0.35/2057 um) with a 0.5 pF capacitor from the sense node to vss put the sense node's pole and zero near 70 and 160 kHz and halved the loop gain at the crossover. `signoff sim` stability gave pm_input_cm of 65.1 to 77.4 degrees at the eight crossings and 71.7, 72.2 and 76.3 at tt, ss_cold and ff_hot, with every other loop unchanged. The startup bench's 1 ms ramp then failed at all three corners, with V1's common mode 0.67 V above vref and Vx near -19 kV at tt (`signoff sim` startup). Below about 1 V of supply A1's currents are small and its common-mode loop crosses at 0.3 to 1 MHz, near the sense node's pole and zero. The loop read -34, -64 and -66 degrees at 0.8, 0.9 and 1.0 V at tt, and in the ramp it oscillated from 0.76 V with a period of about 12 us until the solver left for R2's res_xhigh_po branch. Without the capacitor to vss, sense resistors of 400 kohm failed the same ramp at ff_hot and resistors of 1 Mohm at all three corners. The common-mode sense must add no pole or zero anywhere in the range that the loop crosses during the ramp, which runs from a few hundred kHz to 6 MHz.
+
+63. CMFB pair sizes against the ramp
+====================================
+
+The design of section 62 showed that A1's common-mode loop as merged is also weak at low supply: 35.3, 18.5, 18.7 and 24.3 degrees at 0.9, 1.0, 1.1 and 1.2 V at tt, which may be what sends the 1 ms ramp of section 59 at three crossings into R2's res_xhigh_po branch. A smaller CMFB pair cuts the sense node's lag at every supply because its gate is small against the 0.5 pF sense capacitors. At the merged W/L of 40 it also leaves more headroom to the CMFB tail, because the short pair's threshold is lower. W/L 10/0.5 um gave 62.0 and 64.1 degrees at ss, -40 C with low resistors and at sf, 125 C, but its 1 ms ramp failed at ss_cold. W/L 15/0.5 um gave 59.7 and 61.5 and failed the ramp at ff, -40 C. W/L 20/1 um gave 58.8 and 59.6 but left V1's common mode 27 mV below vref at ss, -40 C with low resistors. W/L 40/1 um gave only 54.2 and 54.5.
+
+W/L 20/0.5 um passed the 1 ms ramp at the three corners and at all eight crossings, and gave 58.0 and 59.6 degrees (`signoff sim` stability and startup). Its low threshold left the CMFB tail about 50 mV more room than A1's tail, though, so the CMFB tail delivered more than its share and V1's common mode settled 9.4 mV higher at ss_cold. A1's tail and the servo amplifier's tail follow V1's common mode (section 50), and the headroom bench gave them 100.1 and 65.8 mV at ss_cold, against 107.8 and 74.8 mV before. W/L 12/0.5 um gave 61.0 and 62.9 degrees with 104.5 and 71.0 mV, and failed the ramp at sf, 125 C, where it also failed before.
+
+The pair is now W/L 14/0.6 um (8.4 um2 against 160 um2), whose threshold gives the CMFB tail the room of A1's tail again. `signoff sim` stability gives pm_input_cm of 68.1, 68.7 and 75.3 degrees at tt, ss_cold and ff_hot, and 60.3 to 76.7 at the eight crossings (60.3 at ss, -40 C with low resistors and 61.7 at sf, 125 C), with every other loop as before. The headroom bench gives A1's tail 108.0 mV and the servo amplifier's tail 75.0 mV at ss_cold. The startup bench passes at the three corners and at seven crossings, the ramps at ss, -40 C, 1.98 V and at ss, -40 C with low resistors included. At sf, 125 C it now stops with "timestep too small" at 0.55 ms, near 0.95 V of supply, where it ended at Vx near 17 kV before (section 59). The noise estimate is 40.6 nV/rtHz at tt, the current bandwidth 7.06 MHz at ss_cold, and fz2 against fp1 reads +1.01 %, -0.06 % and -1.05 % at ss_cold, tt and ff_hot with no mismatch, so R3trim stays. After the ramps the loop holds V1's common mode within 18 mV of vref wherever the ramp passes. The small pair's offset spread is about 4.4 times the old pair's, from the square root of the area ratio. It moves only V1's common mode, but the tails' headroom at ss_cold follows that common mode, and no headroom run includes mismatch.
