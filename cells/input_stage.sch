@@ -346,7 +346,7 @@ N 3200 -900 3200 -830 {lab=cm_tail}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2980 -800 0 0 {name=Mcmsense
 W=14
 L=0.6
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -359,7 +359,7 @@ spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3220 -800 0 1 {name=Mcmref
 W=14
 L=0.6
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -329,7 +329,7 @@ The crossed-corner run of 2026-12-21 (`make crossed` on the circuit of 2151ae8) 
 60. Common-mode feedforward across A1's loop break
 ==================================================
 
-Capacitors from A1's common-mode sense node to the first-stage outputs pass the sensed common mode straight into the Miller nodes, which gives the common-mode loop alone a zero. With 0.5 pF on each side and the sense capacitors raised from 0.5 to 2 pF, pm_input_cm read 58.6 degrees at ss, -40 C with low resistors, 59.0 at sf, 125 C and 67.4 at tt. At fs, -40 C, though, the loop gain fell to -33 dB near 16 MHz and rose again to 0 dB near 250 MHz, so the margin read -197 degrees, and with 1 pF the same happened at ss_cold and at ff, -40 C. The sense capacitors, the feedforward capacitors and the Miller capacitors form a passive path from the load side of the loop break to its driven side, which the probe counts as loop gain. The larger sense capacitors also load A1's outputs and lowered its differential unity-gain frequency by 2.8 % at tt, which moves the fp1 shift that R3 is trimmed against. The feedforward was dropped. These runs, and the others of sections 60 to 63 unless they name `signoff sim`, used copies of the stability and startup decks as `signoff sim` writes them, cut down to A1's two probes or to the 1 ms ramp.
+Capacitors from A1's common-mode sense node to the first-stage outputs pass the sensed common mode straight into the Miller nodes, which gives the common-mode loop alone a zero. With 0.5 pF on each side and the sense capacitors raised from 0.5 to 2 pF, pm_input_cm read 58.6 degrees at ss, -40 C with low resistors, 59.0 at sf, 125 C and 67.4 at tt. At fs, -40 C, though, the loop gain fell to -33 dB near 16 MHz and rose again to 0 dB near 250 MHz, so the margin read -197 degrees, and with 1 pF the same happened at ss_cold and at ff, -40 C. The sense capacitors, the feedforward capacitors and the Miller capacitors form a passive path from the load side of the loop break to its driven side, which the probe counts as loop gain. The larger sense capacitors also load A1's outputs and lowered its differential unity-gain frequency by 2.8 % at tt, which moves the fp1 shift that R3 is trimmed against. The feedforward was dropped. These runs, and the others of sections 60 to 64 unless they name `signoff sim`, used copies of the stability and startup decks as `signoff sim` writes them, cut down to A1's two probes or to the 1 ms ramp.
 
 61. Common-mode Miller capacitors and a false operating point
 =============================================================
@@ -350,4 +350,9 @@ The design of section 62 showed that A1's common-mode loop as merged is also wea
 
 W/L 20/0.5 um passed the 1 ms ramp at the three corners and at all eight crossings, and gave 58.0 and 59.6 degrees (`signoff sim` stability and startup). Its low threshold left the CMFB tail about 50 mV more room than A1's tail, though, so the CMFB tail delivered more than its share and V1's common mode settled 9.4 mV higher at ss_cold. A1's tail and the servo amplifier's tail follow V1's common mode (section 50), and the headroom bench gave them 100.1 and 65.8 mV at ss_cold, against 107.8 and 74.8 mV before. W/L 12/0.5 um gave 61.0 and 62.9 degrees with 104.5 and 71.0 mV, and failed the ramp at sf, 125 C, where it also failed before.
 
-The pair is now W/L 14/0.6 um (8.4 um2 against 160 um2), whose threshold gives the CMFB tail the room of A1's tail again. `signoff sim` stability gives pm_input_cm of 68.1, 68.7 and 75.3 degrees at tt, ss_cold and ff_hot, and 60.3 to 76.7 at the eight crossings (60.3 at ss, -40 C with low resistors and 61.7 at sf, 125 C), with every other loop as before. The headroom bench gives A1's tail 108.0 mV and the servo amplifier's tail 75.0 mV at ss_cold. The startup bench passes at the three corners and at seven crossings, the ramps at ss, -40 C, 1.98 V and at ss, -40 C with low resistors included. At sf, 125 C it now stops with "timestep too small" at 0.55 ms, near 0.95 V of supply, where it ended at Vx near 17 kV before (section 59). The noise estimate is 40.6 nV/rtHz at tt, the current bandwidth 7.06 MHz at ss_cold, and fz2 against fp1 reads +1.01 %, -0.06 % and -1.05 % at ss_cold, tt and ff_hot with no mismatch, so R3trim stays. After the ramps the loop holds V1's common mode within 18 mV of vref wherever the ramp passes. The small pair's offset spread is about 4.4 times the old pair's, from the square root of the area ratio. It moves only V1's common mode, but the tails' headroom at ss_cold follows that common mode, and no headroom run includes mismatch.
+The pair is now W/L 14/0.6 um in two fingers (8.4 um2 against 160 um2), whose threshold gives the CMFB tail the room of A1's tail again (section 64 explains the two fingers). `signoff sim` stability gives pm_input_cm of 68.1, 68.7 and 75.3 degrees at tt, ss_cold and ff_hot, and 60.3 to 76.8 at the eight crossings (60.3 at ss, -40 C with low resistors, 61.7 at sf, 125 C), with every other loop as before. At the crossings the 1 ms ramp now passes at ss, -40 C, 1.98 V, at ss, -40 C with low resistors and at sf, 125 C, and ends with Vx near +20 kV at ff, 125 C, 1.62 V and at ff, 125 C with high resistors (section 64). The headroom bench gives A1's tail 108.0 mV and the servo amplifier's tail 75.1 mV at ss_cold, against 107.8 and 74.8 mV before. The startup bench passes at the three corners (lowest bias 6.88 uA, common modes within 16 mV of vref), the noise estimate is 40.6 nV/rtHz at tt, the current bandwidth 7.06 MHz at ss_cold, the suppression 75.9 dB or more, the supply rejection 114.1 dB or more and A2's gain error -0.20 % at worst. fz2 against fp1 reads +1.01 %, -0.06 % and -1.05 % at ss_cold, tt and ff_hot with no mismatch, so R3trim stays, and over 30 samples \|mean\| + 3 sigma is 1.66 % at ss_cold (mean 1.01 %, sigma 0.215 %) and 0.45 % at tt. The small pair's offset spread is about 4.4 times the old pair's, from the square root of the area ratio. It moves only V1's common mode, but the tails' headroom at ss_cold follows that common mode, and no headroom run includes mismatch.
+
+64. False operating points that follow the netlist
+==================================================
+
+The CMFB pair of W/L 14/0.6 um drawn as one finger met every row at the three corners and kept pm_input_cm at 60.3 degrees or more at the crossings, but in the mismatch run at tt sample 28 settled on an operating point with V1 at 2.72 V and Vx near -38 kV, as sample 2 did in section 55, and the fit failed (`signoff sim` poles, 30 samples at tt and ss_cold). The same pair as two fingers of 7 um found the physical point in all 60 samples, but its 1 ms ramp left for Vx near +20 kV at ff, 125 C, 1.62 V and at ff, 125 C with high resistors, where the one-finger pair had passed. The set of crossings whose ramp ends in such a state changed with every pair whose ramp was run at all eight: ss, -40 C, 1.98 V, ss, -40 C with low resistors and sf, 125 C for the pair as merged, none for 20/0.5 um, ff, -40 C for 15/0.5 um, and sf, 125 C for 12/0.5 um and for 14/0.6 um in one finger. A change of finger count, which the circuit does not notice, moved it too. These states are reached by the solver through R2's res_xhigh_po branch (section 45) and are not a property of the CMFB design, so no sizing of A1 removes them. They need R2's res_xhigh_po kept out of its negative branch, or every operating point started by gmin stepping, before the crossed start-up runs and the mismatch runs can be trusted.
