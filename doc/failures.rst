@@ -335,3 +335,34 @@ The states of failure 59 came from a single time step. In the 1 ms ramp at sf, 1
 =====================================================
 
 The third design keeps the PMOS cascodes at regular Vt and draws every ib mirror three times as wide at the same length, as section 58 did. At ss_cold the bias cell gives the servo 6.9 uA, the cascodes' Vsg is 1.25 V and the load chopper drops 12 mV, which leaves the folded loads and MNcasref 0.36 V between them. The wider mirrors cut the loads' vdsat from 117 to 76 mV, so that room now holds both margins with their vdsat. MPcasref's width sets how it is shared, and it moves fast at this width, because its Vsg falls by about 11 mV for every 0.1 um. With 1 um the schematic gave the loads 132 mV and MNcasref 88 mV, with 2 um 66 mV and 171 mV, and with 1.2 um 113 mV and 111 mV. MPcasref is now W/L 1.2/2 um. On the extracted servo_core the headroom row reads 181.9 mV at tt, 107.7 mV at ss_cold (A1's tail) and 145.8 mV at ff_hot, and at ss_cold the servo keeps 115.8 mV on its tail, 117.5 mV on its loads and 112.2 mV on MNcasref (`signoff sim` headroom, 2026-12-21). DRC and LVS pass. The chopped transient costs what it did before. Sample 1 of servo_offset at tt needed 90 002 Newton iterations for 22 657 accepted time points in 68.1 s of analysis, against 83 985 for 21 279 in 63.9 s with the old layout (ngspice `rusage`, both decks run side by side). Over 30 samples at tt the residual offset is 36.0 uV and the input currents are 4.68 and 4.66 pA (\|mean\| + 3 sigma, sigma 1.44 pA), against 5.39 and 5.37 pA before, at 82 s of analysis a sample. The offset, stability, supply rejection and start-up rows hold at every corner.
+
+62. Common-mode feedforward across A1's loop break
+==================================================
+
+Capacitors from A1's common-mode sense node to the first-stage outputs pass the sensed common mode straight into the Miller nodes, which gives the common-mode loop alone a zero. With 0.5 pF on each side and the sense capacitors raised from 0.5 to 2 pF, pm_input_cm read 58.6 degrees at ss, -40 C with low resistors, 59.0 at sf, 125 C and 67.4 at tt. At fs, -40 C, though, the loop gain fell to -33 dB near 16 MHz and rose again to 0 dB near 250 MHz, so the margin read -197 degrees, and with 1 pF the same happened at ss_cold and at ff, -40 C. The sense capacitors, the feedforward capacitors and the Miller capacitors form a passive path from the load side of the loop break to its driven side, which the probe counts as loop gain. The larger sense capacitors also load A1's outputs and lowered its differential unity-gain frequency by 2.8 % at tt, which moves the fp1 shift that R3 is trimmed against. The feedforward was dropped. These runs, and the others of sections 62 to 66 unless they name `signoff sim`, used copies of the stability and startup decks as `signoff sim` writes them, cut down to A1's two probes or to the 1 ms ramp.
+
+63. Common-mode Miller capacitors and a false operating point
+=============================================================
+
+A second set of Miller capacitors, from each Miller node to its own zero node and to the other side's, cancels for differential signals and adds to the common-mode Miller capacitance alone. With 0.5 pF in each of the four, pm_input_cm read 52.9 degrees at ss, -40 C with low resistors and 61.8 at tt, and with 1 pF 56.7 and 64.7, while A1's differential unity-gain frequency fell by 1.6 and 5.2 % at tt. At sf, 125 C the operating point with the 10 mV test offset settled with V1 at 2.65 V, above the supply, with either size. A capacitor does not change a DC solution, so this is the false operating point of R2's res_xhigh_po (section 59) reached along another path of the solver. A CMFB diode and its copy of a quarter of the area (W/L 11.25/4 um) raised the margin by 2 to 5 degrees, but met the same false point at sf, 125 C once combined with a smaller sense pair. Both were dropped.
+
+64. Slow common-mode sense against the supply ramp
+==================================================
+
+At ss, -40 C with low resistors the common-mode loop crossed at 4.3 MHz with 39 degrees of phase beyond its integrator's 90, taken stage by stage from the node voltages of a voltage injection: 22 degrees at the CMFB diode node, whose three 8 um long gates hold about 3 pF, 8 degrees at the sense node and 8 degrees in the second stage. The low capacitor corner raises the crossover through the Miller capacitors and shrinks the 0.5 pF sense capacitors against the sense pair's gate. Sense capacitors of 2 pF alone gave 55.2 degrees, and a 1 pF capacitor from the sense node to vss with the 100 kohm sense resistors put its pole under the crossover and gave 33.7 degrees, as in section 54.
+
+Sense resistors of 2 Mohm (res_high_po, W/L 0.35/2057 um) with a 0.5 pF capacitor from the sense node to vss put the sense node's pole and zero near 70 and 160 kHz and halved the loop gain at the crossover. `signoff sim` stability gave pm_input_cm of 65.1 to 77.4 degrees at the eight crossings and 71.7, 72.2 and 76.3 at tt, ss_cold and ff_hot, with every other loop unchanged. The startup bench's 1 ms ramp then failed at all three corners, with V1's common mode 0.67 V above vref and Vx near -19 kV at tt (`signoff sim` startup). Below about 1 V of supply A1's currents are small and its common-mode loop crosses at 0.3 to 1 MHz, near the sense node's pole and zero. The loop read -34, -64 and -66 degrees at 0.8, 0.9 and 1.0 V at tt, and in the ramp it oscillated from 0.76 V with a period of about 12 us until the solver left for R2's res_xhigh_po branch. Without the capacitor to vss, sense resistors of 400 kohm failed the same ramp at ff_hot and resistors of 1 Mohm at all three corners. The common-mode sense must add no pole or zero anywhere in the range that the loop crosses during the ramp, which runs from a few hundred kHz to 6 MHz.
+
+65. CMFB pair sizes against the ramp
+====================================
+
+The design of section 64 showed that A1's common-mode loop as merged is also weak at low supply: 35.3, 18.5, 18.7 and 24.3 degrees at 0.9, 1.0, 1.1 and 1.2 V at tt, which may be what sends the 1 ms ramp of section 59 at three crossings into R2's res_xhigh_po branch. A smaller CMFB pair cuts the sense node's lag at every supply because its gate is small against the 0.5 pF sense capacitors. At the merged W/L of 40 it also leaves more headroom to the CMFB tail, because the short pair's threshold is lower. W/L 10/0.5 um gave 62.0 and 64.1 degrees at ss, -40 C with low resistors and at sf, 125 C, but its 1 ms ramp failed at ss_cold. W/L 15/0.5 um gave 59.7 and 61.5 and failed the ramp at ff, -40 C. W/L 20/1 um gave 58.8 and 59.6 but left V1's common mode 27 mV below vref at ss, -40 C with low resistors. W/L 40/1 um gave only 54.2 and 54.5.
+
+W/L 20/0.5 um passed the 1 ms ramp at the three corners and at all eight crossings, and gave 58.0 and 59.6 degrees (`signoff sim` stability and startup). Its low threshold left the CMFB tail about 50 mV more room than A1's tail, though, so the CMFB tail delivered more than its share and V1's common mode settled 9.4 mV higher at ss_cold. A1's tail and the servo amplifier's tail follow V1's common mode (section 50), and the headroom bench gave them 100.1 and 65.8 mV at ss_cold, against 107.8 and 74.8 mV before. W/L 12/0.5 um gave 61.0 and 62.9 degrees with 104.5 and 71.0 mV, and failed the ramp at sf, 125 C, where it also failed before.
+
+The pair is now W/L 14/0.6 um in two fingers (8.4 um2 against 160 um2), whose threshold gives the CMFB tail the room of A1's tail again (section 66 explains the two fingers). `signoff sim` stability gives pm_input_cm of 68.1, 68.7 and 75.3 degrees at tt, ss_cold and ff_hot, and 60.3 to 76.8 at the eight crossings (60.3 at ss, -40 C with low resistors, 61.7 at sf, 125 C), with every other loop as before. At the crossings the 1 ms ramp now passes at ss, -40 C, 1.98 V, at ss, -40 C with low resistors and at sf, 125 C, and ends with Vx near +20 kV at ff, 125 C, 1.62 V and at ff, 125 C with high resistors (section 66). The headroom bench gives A1's tail 108.0 mV and the servo amplifier's tail 75.1 mV at ss_cold, against 107.8 and 74.8 mV before. The startup bench passes at the three corners (lowest bias 6.88 uA, common modes within 16 mV of vref), the noise estimate is 40.6 nV/rtHz at tt, the current bandwidth 7.06 MHz at ss_cold, the suppression 75.9 dB or more, the supply rejection 114.1 dB or more and A2's gain error -0.20 % at worst. fz2 against fp1 reads +1.01 %, -0.06 % and -1.05 % at ss_cold, tt and ff_hot with no mismatch, so R3trim stays, and over 30 samples \|mean\| + 3 sigma is 1.66 % at ss_cold (mean 1.01 %, sigma 0.215 %) and 0.45 % at tt. The small pair's offset spread is about 4.4 times the old pair's, from the square root of the area ratio. It moves only V1's common mode, but the tails' headroom at ss_cold follows that common mode, and no headroom run includes mismatch.
+
+66. False operating points that follow the netlist
+==================================================
+
+The CMFB pair of W/L 14/0.6 um drawn as one finger met every row at the three corners and kept pm_input_cm at 60.3 degrees or more at the crossings, but in the mismatch run at tt sample 28 settled on an operating point with V1 at 2.72 V and Vx near -38 kV, as sample 2 did in section 55, and the fit failed (`signoff sim` poles, 30 samples at tt and ss_cold). The same pair as two fingers of 7 um found the physical point in all 60 samples, but its 1 ms ramp left for Vx near +20 kV at ff, 125 C, 1.62 V and at ff, 125 C with high resistors, where the one-finger pair had passed. The set of crossings whose ramp ends in such a state changed with every pair whose ramp was run at all eight: ss, -40 C, 1.98 V, ss, -40 C with low resistors and sf, 125 C for the pair as merged, none for 20/0.5 um, ff, -40 C for 15/0.5 um, and sf, 125 C for 12/0.5 um and for 14/0.6 um in one finger. A change of finger count, which the circuit does not notice, moved it too. These states are reached by the solver through R2's res_xhigh_po branch (section 45) and are not a property of the CMFB design, so no sizing of A1 removes them. They need R2's res_xhigh_po kept out of its negative branch, or every operating point started by gmin stepping, before the crossed start-up runs and the mismatch runs can be trusted.
