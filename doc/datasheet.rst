@@ -45,7 +45,7 @@ The blocks are listed below.
    * - input_stage (A1)
      - Fully differential two-stage Miller transimpedance stage with its own CMFB, a PMOS input pair near weak inversion and long NMOS loads for low noise. R1 = 40 kohm and C1 = 28.4 pF per side (in pole_zero) set fp1 near 134 kHz.
    * - output_stage (A2)
-     - Fully differential two-stage Miller stage with a folded-cascode first stage and its own CMFB. R2 = 40 kohm in (55 % res_xhigh_po), R4 = 2.76 Mohm in parallel with R3 + C3 back, so fx = 1 / (2 pi (R3 + R4) C3) and the zero fz2 cancels fp1.
+     - Fully differential two-stage Miller stage with a folded-cascode first stage and its own CMFB. R2 = 40 kohm in (55 % res_xhigh_po), R4 = 2.76 Mohm in parallel with R3 + C3 back, so fx = 1 / (2 pi (R3 + R4) C3) and the zero fz2 cancels fp1. A 0.45 by 0.45 um junction to vss on each summing node and between R2's res_high_po units and R2x bounds both ends of R2x.
    * - pole_zero
      - R1, C1, R3 and C3 of both sides in one leaf. R1 and R3 are 86 % metal 1 (0.14 um meander) and 14 % res_high_po, and R3 is longer than R1 by one trim segment. R2 is 55 % res_xhigh_po and 45 % res_high_po, so R1 / R2 rises with the coil's resistance.
    * - servo_core
@@ -583,7 +583,7 @@ The pole-zero match and the servo residual offset over the 30 mismatch samples a
 11. Layout
 ==========
 
-servo_core is drawn by one Magic script in 596.6 by 302.7 um. The input pair is a common-centroid cross quad with dummies. Each Cint is 48 MIM units, interleaved with the other side's in common centroid inside a ring of dummy units. The chopper quads are symmetric, and every phase line crosses the whole switch row so that it couples into both input nodes alike. The other blocks, bias, input_stage, output_stage and pole_zero, are not drawn yet.
+servo_core is drawn by one Magic script in 596.6 by 320.9 um. The input pair is a common-centroid cross quad with dummies. Each Cint is 48 MIM units, interleaved with the other side's in common centroid inside a ring of dummy units. The chopper quads are symmetric, and every phase line crosses the whole switch row so that it couples into both input nodes alike. The other blocks, bias, input_stage, output_stage and pole_zero, are not drawn yet.
 
 .. image:: servo_core_layout.png
 
@@ -616,7 +616,7 @@ Four planted faults, each a patch applied to a copy, were run in the same sign-o
      - logic_bench
      - caught
 
-The shortest bench of each block was also run once, outside CI, at eight crossings that the specification's ranges allow beyond the three corners (`make crossed`, run of 2026-12-21 on the circuit of 2151ae8): slow and fast transistors at both ends of temperature and supply, resistors and capacitors against the transistors, and skewed transistors. A1's common-mode loop kept only 48.0 degrees at ss, -40 C with low resistors and 48.6 degrees at sf, 125 C, and four start-up and park runs ended in non-physical states with R2's res_xhigh_po in the negative branch of its model (AROS design failures, section 59). Every other row that those benches feed was met at every crossing.
+The shortest bench of each block was also run once, outside CI, at eight crossings that the specification's ranges allow beyond the three corners (`make crossed`, run of 2026-12-21 on the circuit of a8f960f): slow and fast transistors at both ends of temperature and supply, resistors and capacitors against the transistors, and skewed transistors. Every row that those benches feed was met at every crossing. The smallest margins were 56.2 degrees for the output stage's common-mode loop and 57.1 degrees for the servo amplifier's, both at sf, 125 C, and 60.3 degrees for A1's common-mode loop at ss, -40 C with low resistors.
 
 13. Open items
 ==============
@@ -629,5 +629,4 @@ The items below are open in this release, each with its figure. signoff/pending 
 - At ss_cold the servo amplifier's tail keeps 74.8 mV above vdsat, its folded loads 94.8 mV and MNcasref 88.8 mV, against the 100 mV of the headroom row. Every tail, mirror and cascode of A1 and A2 keeps 107 mV or more. A design that met the row was reverted, because its low-Vt cascodes, once extracted, made the chopped servo transient more than four times slower (AROS design failures, sections 50 and 58).
 - The kit's metal 1 resistor has no mismatch model, so the pole-zero mismatch runs see none from the metal share of R1 and R3.
 - The noise is an estimate from .noise with the choppers held (section 8).
-- The crossed-corner run misses at some crossings: A1's common-mode phase margin falls to 48.0 degrees, and four start-up and park runs end in non-physical states of the kit's res_xhigh_po model (section 12).
 - Only servo_core is drawn. bias, input_stage, output_stage and pole_zero are simulated from their schematics with estimated wire loads, and each metal meander as an RC ladder with its estimated capacitance.

@@ -180,8 +180,8 @@ The channel as signed off, with servo_core extracted and the other leaves on the
    * - M3
      - At ss_cold the A1 and A2 tails sat 65 to 68 mV above vdsat and gave 1.57 times their reference instead of 1.96, so A1's bandwidth and the fp1 shift moved with the corner. MNcasref in the servo's PMOS-cascode bias was in triode at every corner.
      - medium
-     - The tails and mirrors of A1 and A2 run at a lower current density and keep 107 mV or more at every corner. MNcasref is 10/2 um in weak inversion and mirrors at every corner (88.8 mV above vdsat at ss_cold). The servo amplifier's tail (74.8 mV) and folded loads (94.8 mV) still lack room at ss_cold. A design with low-Vt PMOS cascodes and wider ib mirrors met the row but slowed the chopped servo transient more than fourfold, and was reverted (AROS design failures, section 58).
-     - headroom bench, row headroom_margin (at least 100 mV at every corner, pending for the servo amplifier); poles bench with 30 samples at ss_cold, row pole_zero_match_cold.
+     - The tails and mirrors of A1 and A2 run at a lower current density and keep 107 mV or more at every corner. MNcasref is in weak inversion and mirrors at every corner. In the servo amplifier every ib mirror is three times as wide at the same length, so the loads' vdsat falls, and MPcasref is 1.2/2 um, which shares the room under the regular-Vt PMOS cascodes between the loads and MNcasref. A design with low-Vt cascodes also met the row but slowed the chopped servo transient more than fourfold once extracted, and was reverted (AROS design failures, sections 58 and 61).
+     - headroom bench, row headroom_margin (at least 100 mV at every corner); poles bench with 30 samples at ss_cold, row pole_zero_match_cold.
    * - M4
      - On the extracted servo_core the input chopper moves 0.52 pA into ina and 0.21 pA into inb with no mismatch, against 0.065 pA on the schematic, and the two input current rows miss at 5.4 pA.
      - high
@@ -202,6 +202,11 @@ The channel as signed off, with servo_core extracted and the other leaves on the
      - low
      - Each corrected. `make results` copies the tables of a clean-clone sign-off run into doc/results, headed by its commit and date, and the README and datasheet cite that record. The noise bench prints its five largest contributors.
      - doc/results beside its target; noise bench.
+   * - M8
+     - At eight crossed corners beyond the locked three, A1's common-mode loop kept only 48.0 degrees (ss, -40 C, low resistors), and some 1 ms supply ramps and one parked operating point ended with Vx near 17 kV. One time step had carried R2's res_xhigh_po past the voltage at which the kit's model turns its resistance negative, and no junction bounded the nodes around it.
+     - medium
+     - A1's CMFB pair is 14/0.6 um in two fingers, whose small gate takes the lag out of the sense node. A 0.45 by 0.45 um junction to vss sits on each summing node of A2 and on each node between R2's res_high_po units and R2x, so both ends of R2x stay within a diode drop of the rails (AROS design failures, sections 59 to 66).
+     - `make crossed` (outside CI), every row met at every crossing; stability and startup rows at the locked corners.
 
 5. Review of the plan beyond the specification
 ==============================================

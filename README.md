@@ -28,7 +28,7 @@ The leaf cells are xschem schematics, which are the sources and are edited direc
 |---|---|---|
 | bias | `cells/bias.sch` | constant-gm reference with start-up, three cascoded 10 uA sinks |
 | input_stage | `cells/input_stage.sch` | A1, fully differential two-stage Miller with CMFB; a 150/2.5 um PMOS pair near weak inversion and long 23.25/8 um NMOS loads for low noise |
-| output_stage | `cells/output_stage.sch` | A2, two-stage Miller with a folded-cascode first stage and its CMFB; R2 = 40 kohm (10 res_high_po units of 1.82 kohm and one res_xhigh_po unit of 21.8 kohm, 5.73 by 61.8 um), R4 = 2.76 Mohm |
+| output_stage | `cells/output_stage.sch` | A2, two-stage Miller with a folded-cascode first stage and its CMFB; R2 = 40 kohm (10 res_high_po units of 1.82 kohm and one res_xhigh_po unit of 21.8 kohm, 5.73 by 61.8 um), R4 = 2.76 Mohm; a 0.45 by 0.45 um junction to vss on each summing node and on each node between R2's res_high_po units and R2x |
 | pole_zero | `cells/pole_zero.sch` | R1 and C1 of A1, R3 and C3 of A2, both sides in one leaf; R1 = 40 kohm (a 28.3 mm metal 1 meander, 0.14 um wide, and 3 res_high_po units), C1 = 8 MIM units (28.4 pF), R3 = R1 and the trim R3trim, C3 = C1; each meander simulated as a five-section RC ladder with its estimated capacitance to the substrate (0.22 pF) |
 | servo_core | `cells/servo_core.sch`, `layout/servo_core.tcl` | folded-cascode servo amplifier with a tracking cascode bias, input chopper, two current-domain output quads, Miller stage, CMFB, Cint = 73.4 pF MIM per side, park T-switches across Cint; drawn in Magic |
 | chopper, chopper_mbb | `cells/chopper*.sch` | CMOS cross-coupled switch quads with their own phase drivers: break-before-make at the servo inputs (low-Vt NMOS 0.42/0.15 um with minimum PMOS halves), make-before-break in the amplifier's current paths |
@@ -134,26 +134,27 @@ Before the park switches were added, the integrator wound up to the rails while 
 
 ### 3.2 Crossed corners
 
-The shortest bench of each block was run once, outside CI, at eight crossings that the specification's ranges allow (`make crossed`, configuration crossed/crossed.toml, run of 2026-12-21 on the circuit of 2151ae8 with the extracted servo_core): ss at 125 C and 1.62 V, ss at -40 C and 1.98 V, ff at 125 C and 1.62 V, ff at -40 C and 1.98 V, ss at -40 C with low resistors and capacitors, ff at 125 C with high ones, sf at 125 C and 1.62 V, and fs at -40 C and 1.98 V. The benches were offset, stability, startup, stage_gain and supply_rejection. Unlike the run before these stages, this one misses at some crossings, and the table below lists the worst figure of each row.
+The shortest bench of each block was run once, outside CI, at eight crossings that the specification's ranges allow (`make crossed`, configuration crossed/crossed.toml, run of 2026-12-21 on the circuit of a8f960f with the extracted servo_core): ss at 125 C and 1.62 V, ss at -40 C and 1.98 V, ff at 125 C and 1.62 V, ff at -40 C and 1.98 V, ss at -40 C with low resistors and capacitors, ff at 125 C with high ones, sf at 125 C and 1.62 V, and fs at -40 C and 1.98 V. The benches were offset, stability, startup, stage_gain and supply_rejection. Every row was met at every crossing, and the table below lists the worst figure of each.
 
 | Row | Limit | Worst | Crossing |
 |---|---|---|---|
-| Offset suppression (dB) | >= 70 | 75.7, no figure at fs_cold | ff, 125 C, 1.62 V |
-| Servo outputs from vref while parked (mV) | <= 20 | 1323, missed | fs, -40 C, 1.98 V |
-| Phase margin, input stage common mode (deg) | >= 55 | 48.0, missed (48.6 at sf, 125 C) | ss, -40 C, res low |
+| Offset suppression (dB) | >= 70 | 76.2 | ff, 125 C, 1.62 V |
+| Servo outputs from vref while parked (mV) | <= 20 | 1.46 | ss, -40 C, res low |
+| Phase margin, input stage common mode (deg) | >= 55 | 60.3 (61.7 at sf, 125 C) | ss, -40 C, res low |
 | Phase margin, output stage common mode (deg) | >= 55 | 56.2 | sf, 125 C |
-| Phase margin, servo amplifier in its integrator (deg) | >= 55 | 64.6 | ss, -40 C, res low |
-| Phase margin, servo amplifier common mode (deg) | >= 55 | 57.3 | sf, 125 C |
+| Phase margin, servo amplifier in its integrator (deg) | >= 55 | 64.3 | ss, -40 C, res low |
+| Phase margin, servo amplifier common mode (deg) | >= 55 | 57.1 | sf, 125 C |
 | Phase margin, other loops (deg) | >= 55 | 67.5 | ff, 125 C, 1.62 V |
-| Bias current after supply ramps (uA) | 3 to 30 | 7.9 to 14.6, no figure at three crossings | fs, -40 C, 1.98 V (lowest) |
+| Bias current after supply ramps (uA) | 3 to 30 | 7.0 to 14.6 | ss, -40 C, 1.98 V (lowest) |
+| Common modes 200 us after the ramps, from vref (mV) | <= 30 | 17.5 | ss, -40 C, res low |
 | Output stage gain against R4/R2 (%) | +-1 | -0.38 | ff, 125 C, 1.62 V |
-| Supply rejection (dB) | >= 80 | 111.9 | ss, 125 C, 1.62 V |
+| Supply rejection (dB) | >= 80 | 111.8 | ss, 125 C, 1.62 V |
 
-Two kinds of miss were found (AROS design failures, section 59). A1's common-mode loop keeps only 48.0 and 48.6 degrees at ss, -40 C with low resistors and at sf, 125 C. The start-up bench's 1 ms ramp at ss, -40 C and 1.98 V, at ss, -40 C with low resistors and at sf, 125 C, and the parked operating point at fs, -40 C, end in states that no circuit can reach, with R2's res_xhigh_po near 17 kV or a servo output below ground, because the kit's res_xhigh_po model turns its resistance negative at high voltage. Both stay open on the pending list.
+The run before this one missed at some crossings (AROS design failures, sections 59 to 66). A1's common-mode loop kept only 48.0 degrees, and its CMFB pair is now 14/0.6 um, whose small gate takes the lag out of the sense node. Some 1 ms ramps and one parked operating point ended in states that no circuit reaches, with R2's res_xhigh_po past the voltage where the kit's model turns its resistance negative. Junctions on the summing nodes and on R2x's inner ends now keep both ends of R2x within a diode drop of the rails.
 
 ### 3.3 Layout
 
-servo_core is drawn by `layout/servo_core.tcl` in 596.6 by 302.7 um, shown below (`make layout-png`). The input pair is a common-centroid cross quad with dummies. Each Cint is 48 MIM units, interleaved with the other side's in common centroid inside a ring of dummy units. The chopper quads are symmetric, and every phase line crosses the whole switch row so that it couples into both input nodes alike. In the run above the cell had no DRC error in Magic or KLayout, matched its schematic in netgen, and caught its planted layout fault (a crossed chopper sink) in LVS.
+servo_core is drawn by `layout/servo_core.tcl` in 596.6 by 320.9 um, shown below (`make layout-png`). The input pair is a common-centroid cross quad with dummies. Each Cint is 48 MIM units, interleaved with the other side's in common centroid inside a ring of dummy units. The chopper quads are symmetric, and every phase line crosses the whole switch row so that it couples into both input nodes alike. In the run above the cell had no DRC error in Magic or KLayout, matched its schematic in netgen, and caught its planted layout fault (a crossed chopper sink) in LVS.
 
 ![servo_core layout](doc/servo_core_layout.png)
 
