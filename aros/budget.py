@@ -100,11 +100,11 @@ class Measured:
     current_limit: float = 3.5e-12
 
 
-# The sign-off run of 2026-12-21 on a clean clone of 2151ae8: servo terms from
+# The sign-off run of 2026-12-21 on a clean clone of a8f960f: servo terms from
 # the servo_offset samples (extracted layout), A1 and A2 from the stage_offset
 # runs inside model_offset's samples (schematic stages).
 EXTRACTED = Measured(a1_offset=Spread(-0.186e-3, 0.607e-3), a2_offset=Spread(0.131e-3, 1.382e-3),
-                     servo_residual=Spread(-2.05e-6, 11.00e-6), input_current=Spread(-0.923e-12, 3.279e-12))
+                     servo_residual=Spread(-2.22e-6, 11.28e-6), input_current=Spread(-0.698e-12, 2.879e-12))
 
 
 def at_current_limit(measured):

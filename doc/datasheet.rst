@@ -13,7 +13,7 @@ AROS is the coil channel of a hybrid magnetic current sensor, delivered as analo
 
 A chopped dual differential DC servo loop senses the DC voltage across R2, the resistor between the stages, and drives it to zero through Rfb into the input stage's summing nodes. Its chopped integrator acts as a DC-blocking capacitor far larger than any that fits on chip, so the coil path's high-pass corner sits near 13 Hz, two decades below fx, with nothing off chip, and an offset in series with the coil path is suppressed by more than 75 dB at every corner.
 
-Every figure in this datasheet names its source: the Verilog-A model, the schematic, or the extracted layout. servo_core is simulated from its extracted layout in every transistor run, and the bias cell, the two stages and pole_zero from their schematics with junction areas and estimated wire loads, each metal meander as a five-section RC ladder with its estimated capacitance. Unless a table says otherwise, the figures come from the sign-off run of commit 2151ae8, made on 2026-12-21 on a clean clone by `bash .ci/run` and called the sign-off run below. Its tables are kept in doc/results.
+Every figure in this datasheet names its source: the Verilog-A model, the schematic, or the extracted layout. servo_core is simulated from its extracted layout in every transistor run, and the bias cell, the two stages and pole_zero from their schematics with junction areas and estimated wire loads, each metal meander as a five-section RC ladder with its estimated capacitance. Unless a table says otherwise, the figures come from the sign-off run of commit a8f960f, made on 2026-12-21 on a clean clone by `bash .ci/run` and called the sign-off run below. Its tables are kept in doc/results.
 
 2. Block diagram
 ================
@@ -184,9 +184,9 @@ The table below gives each figure's least and greatest value over the three corn
      - Source
    * - Offset suppression, 10 mV in series with the coil path, worse chopper phase
      - at least 40; own row at least 70
-     - 75.9
-     - 81.1
-     - 82.3
+     - 76.4
+     - 81.3
+     - 82.5
      - dB
      - extracted servo_core, schematic stages
    * - High-pass corner fHP of the coil path
@@ -205,57 +205,57 @@ The table below gives each figure's least and greatest value over the three corn
      - extracted servo_core, schematic stages
    * - Model fx against the transistor channel
      - -3 to 3
-     - -0.063
-     - -0.063
-     - -0.059
+     - -0.358
+     - -0.070
+     - -0.070
      - %
      - model and transistors
    * - Model gain against the transistor channel, 5 to 50 kHz, worst
      - 
      - -0.151
      - -0.118
-     - -0.099
+     - -0.102
      - %
      - model and transistors
    * - Servo loop gain T(0), chopped
      - 
-     - 72.3
-     - 76.6
-     - 77.4
+     - 72.7
+     - 76.7
+     - 77.6
      - dB
      - model, from a chopped run of the extracted servo_core
    * - Output offset, \|mean\| + 3 sigma
      - at most 20
      - 
-     - 15.8
+     - 14.8
      - 
      - mV
      - model fed with the measured offsets
    * - Servo residual offset, \|mean\| + 3 sigma
      - -100 to 100
      - 
-     - 35.1
+     - 36.0
      - 
      - uV
      - extracted servo_core
    * - DC current into each servo input, \|mean\| + 3 sigma
      - -3.5 to 3.5 (own), missed
      - 
-     - 5.39
+     - 4.68
      - 
      - pA
      - extracted servo_core
    * - Pole-zero match fz2 against fp1, \|mean\| + 3 sigma
      - -2 to 2; own row at ss_cold -2 to 2
      - 
-     - 0.45
-     - 1.66 (ss_cold)
+     - 0.47
+     - 1.62 (ss_cold)
      - %
      - extracted servo_core, schematic stages
    * - Pole-zero match with no mismatch, coil at 25 C
      - -1.2 to 1.2 (own)
-     - -1.02
-     - -0.05
+     - -1.05
+     - -0.06
      - 1.01
      - %
      - extracted servo_core, schematic stages
@@ -288,10 +288,10 @@ The table below gives each figure's least and greatest value over the three corn
      - nV/rtHz
      - extracted servo_core, schematic stages; ss_cold and ff_hot from the noise run of section 8
    * - Smallest vds - vdsat, tails and mirrors of the signal path
-     - at least 100 (own), missed
-     - 74.8
-     - 154.2
-     - 154.2
+     - at least 100 (own)
+     - 108.0
+     - 181.9
+     - 181.9
      - mV
      - extracted servo_core, schematic stages
    * - Phase margin, input stage differential
@@ -303,9 +303,9 @@ The table below gives each figure's least and greatest value over the three corn
      - extracted servo_core, schematic stages
    * - Phase margin, input stage common mode
      - at least 55
-     - 58.1
-     - 58.1
-     - 60.2
+     - 68.1
+     - 68.1
+     - 75.3
      - deg
      - extracted servo_core, schematic stages
    * - Phase margin, output stage differential
@@ -331,16 +331,16 @@ The table below gives each figure's least and greatest value over the three corn
      - extracted servo_core, schematic stages
    * - Phase margin, servo amplifier in its integrator
      - at least 55
-     - 69.6
-     - 72.4
-     - 72.4
+     - 69.5
+     - 72.3
+     - 72.3
      - deg
      - extracted servo_core
    * - Phase margin, servo amplifier common mode
      - at least 55
-     - 62.8
-     - 65.8
-     - 65.8
+     - 62.6
+     - 65.7
+     - 65.9
      - deg
      - extracted servo_core
    * - Bias current 200 us after a supply ramp, lower of two ramps
@@ -359,36 +359,36 @@ The table below gives each figure's least and greatest value over the three corn
      - extracted servo_core, schematic stages
    * - Supply rejection, input-referred, 1 to 100 kHz, worst
      - at least 80 (own)
-     - 114.1
-     - 115.4
-     - 115.4
+     - 113.7
+     - 115.0
+     - 115.0
      - dB
      - extracted servo_core, schematic stages
    * - Gain drift 5 to 50 kHz over -40 to 125 C (stretch), combined models
      - at most 2, missed (tool)
      - 5.92
      - 6.64
-     - 7.56
+     - 7.60
      - %
      - model, res_xhigh_po without its coefficient
    * - Gain change 5 to 50 kHz from 25 C, combined models
      - -2 to 2 (own), missed (tool)
-     - -7.55
-     - -6.63
+     - -7.59
+     - -6.64
      - -5.91
      - %
      - extracted servo_core, schematic stages, res_xhigh_po without its coefficient
    * - Gain change 5 to 50 kHz from 25 C, kit's own library
      - -2 to 2 (`make drift-kit`)
-     - -1.15
+     - -1.20
      - -0.50
      - -0.50
      - %
      - schematic servo_core and stages, `make drift-kit` in the CI run
 
-Each phase margin is the worse of two operating points, 0 mV and the 10 mV test offset held by the servo. fx moves with the corners' resistor and capacitor values, because it is 1 / (2 pi (R3 + R4) C3); the model follows it within 0.07 %. The servo's loop gain is the model's, from the averaged gain of the chopped servo amplifier (104.7 dB at tt, 99.9 dB at ff_hot) and the load that the switched input pair puts on ina and inb (32 nS at tt). The current into the servo inputs and the servo amplifier's headroom at ss_cold do not meet the project's own limits (section 13).
+Each phase margin is the worse of two operating points, 0 mV and the 10 mV test offset held by the servo. fx moves with the corners' resistor and capacitor values, because it is 1 / (2 pi (R3 + R4) C3); the model follows it within 0.36 %. The servo's loop gain is the model's, from the averaged gain of the chopped servo amplifier (104.9 dB at tt, 100.5 dB at ff_hot) and the load that the switched input pair puts on ina and inb (32 nS at tt). The current into the servo inputs does not meet the project's own limit (section 13).
 
-The gain drift rows need res_xhigh_po's negative temperature coefficient, which the combined models loaded by the sign-off tool drop (ngspice ignores a coefficient on the model card of a resistor whose value is an expression). The kit's own ngspice library keeps it, and the same drift bench on that library stays within 1.15 % at every corner.
+The gain drift rows need res_xhigh_po's negative temperature coefficient, which the combined models loaded by the sign-off tool drop (ngspice ignores a coefficient on the model card of a resistor whose value is an expression). The kit's own ngspice library keeps it, and the same drift bench on that library stays within 1.20 % at every corner.
 
 6. Modes of operation
 =====================
@@ -401,7 +401,7 @@ With chop_clock running and servo_off = 0, the servo integrates the DC voltage a
 6.2 servo_off
 -------------
 
-While servo_off = 1, T-switches short each Cint, the servo amplifier sits in unity feedback, and both servo outputs stay at vref, so no offset is injected and the integrator holds no charge. With the 10 mV test offset applied, the servo outputs sit within 0.52 mV (tt), 1.01 mV (ss_cold) and 0.93 mV (ff_hot) of vref in the sign-off run, and the offset bench fails above 20 mV. On release the servo starts from zero and settles the channel's offset with its own time constant. The release bench applies the 10 mV test offset, holds the choppers in the crossed phase, and takes the time until the differential output stays within 10 mV of its final value (`make release`, `signoff sim` of 2026-12-21 on the circuit of 2151ae8, extracted servo_core).
+While servo_off = 1, T-switches short each Cint, the servo amplifier sits in unity feedback, and both servo outputs stay at vref, so no offset is injected and the integrator holds no charge. With the 10 mV test offset applied, the servo outputs sit within 0.42 mV (tt), 0.46 mV (ss_cold) and 0.67 mV (ff_hot) of vref in the sign-off run, and the offset bench fails above 20 mV. On release the servo starts from zero and settles the channel's offset with its own time constant. The release bench applies the 10 mV test offset, holds the choppers in the crossed phase, and takes the time until the differential output stays within 10 mV of its final value (`make release`, `signoff sim` of 2026-12-21 on the circuit of 2151ae8, extracted servo_core).
 
 .. list-table::
    :header-rows: 1
@@ -590,7 +590,7 @@ servo_core is drawn by one Magic script in 596.6 by 320.9 um. The input pair is 
 12. Verification summary
 ========================
 
-The sign-off run judged every row of the specification and the project's own rows at the three corners, with 30 fixed-seed mismatch samples at tt where matching matters and at ss_cold for the second pole-zero row. Its verdicts were SIGNOFF OPEN for the channel (signoff/aros.toml), with 30 of 34 rows met and four open rows on the pending list (the two servo input current rows, the transistor drift row and the headroom row), and SIGNOFF PASS for servo_core's layout (signoff/servo_core.toml): no DRC error in Magic or KLayout, an LVS match in netgen, a capacitance extraction, and the residual offset of the extracted cell at 35.1 uV against 100 uV. The stretch row gain_drift was printed unmet and gates nothing. The same CI run ran `make drift-kit`, which met its 2 % at every corner. The run took 23 min 34 s of wall time on 8 cores.
+The sign-off run judged every row of the specification and the project's own rows at the three corners, with 30 fixed-seed mismatch samples at tt where matching matters and at ss_cold for the second pole-zero row. Its verdicts were SIGNOFF OPEN for the channel (signoff/aros.toml), with 31 of 34 rows met and three open rows on the pending list (the two servo input current rows and the transistor drift row), and SIGNOFF PASS for servo_core's layout (signoff/servo_core.toml): no DRC error in Magic or KLayout, an LVS match in netgen, a capacitance extraction, and the residual offset of the extracted cell at 36.0 uV against 100 uV. The stretch row gain_drift was printed unmet and gates nothing. The same CI run ran `make drift-kit`, which met its 2 % at every corner. The run took 22 min 35 s of wall time on 8 cores.
 
 The logic passed its own self-checking testbench and its reset test in Icarus, and went through the stock OpenROAD flow for sky130hd with slow and fast corners and a 5 % derate: worst setup slack 498.4 ns, worst hold slack 0.19 ns, and no detailed-route violation.
 
@@ -623,10 +623,9 @@ The shortest bench of each block was also run once, outside CI, at eight crossin
 
 The items below are open in this release, each with its figure. signoff/pending holds the same list.
 
-- The gain drift rows read 5.9 to 7.6 % in the sign-off tool, whose combined models drop res_xhigh_po's temperature coefficient, so R2 reads flat over temperature. The same drift bench on the kit's own ngspice library (`make drift-kit`) gives -0.50 % (tt), -0.97 % (ss_cold) and -1.15 % (ff_hot). Both rows stay on the pending list with a reason that names the tool (AROS design failures, section 44).
-- The DC current that the input chopper moves into each servo input is 5.39 pA (ina) and 5.37 pA (inb) at \|mean\| + 3 sigma on the extracted layout, against the 3.5 pA that the error budget allots to it. Three designs of the input chopper are recorded in AROS design failures, section 32.
-- The error budget's 3-sigma output offset with the spreads of the sign-off run is 16.9 mV, against its design target of 14 mV. The specification's output offset row, on the model, is met at 15.8 mV against 20 mV.
-- At ss_cold the servo amplifier's tail keeps 74.8 mV above vdsat, its folded loads 94.8 mV and MNcasref 88.8 mV, against the 100 mV of the headroom row. Every tail, mirror and cascode of A1 and A2 keeps 107 mV or more. A design that met the row was reverted, because its low-Vt cascodes, once extracted, made the chopped servo transient more than four times slower (AROS design failures, sections 50 and 58).
+- The gain drift rows read 5.9 to 7.6 % in the sign-off tool, whose combined models drop res_xhigh_po's temperature coefficient, so R2 reads flat over temperature. The same drift bench on the kit's own ngspice library (`make drift-kit`) gives -0.50 % (tt), -0.98 % (ss_cold) and -1.20 % (ff_hot). Both rows stay on the pending list with a reason that names the tool (AROS design failures, section 44).
+- The DC current that the input chopper moves into each servo input is 4.68 pA (ina) and 4.66 pA (inb) at \|mean\| + 3 sigma on the extracted layout, against the 3.5 pA that the error budget allots to it. Three designs of the input chopper are recorded in AROS design failures, section 32.
+- The error budget's 3-sigma output offset with the spreads of the sign-off run is 15.2 mV, against its design target of 14 mV. The specification's output offset row, on the model, is met at 14.8 mV against 20 mV.
 - The kit's metal 1 resistor has no mismatch model, so the pole-zero mismatch runs see none from the metal share of R1 and R3.
 - The noise is an estimate from .noise with the choppers held (section 8).
 - Only servo_core is drawn. bias, input_stage, output_stage and pole_zero are simulated from their schematics with estimated wire loads, and each metal meander as an RC ladder with its estimated capacitance.

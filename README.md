@@ -50,32 +50,32 @@ The channel's ports are listed below.
 
 ## 3. Results
 
-Every figure in this section comes from the sign-off run of commit 2151ae8 on 2026-12-21, made on a clean clone with an empty HOME by `bash .ci/run` (which ran `signoff run` on signoff/aros.toml and signoff/servo_core.toml), unless a table names another run. Its tables are kept in doc/results, written by `make results`, and the datasheet, doc/datasheet.rst, gives the same figures with the modes, noise and curves. servo_core is simulated from its extracted layout (capacitance only) in every bench, and bias, input_stage, output_stage and pole_zero from their schematics, with junction areas and estimated wire loads on their ports and each metal meander as an RC ladder with its estimated capacitance. Corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V, 125 C, res and cap low). Mismatch rows use 30 fixed-seed samples. The kit's metal 1 resistor has no mismatch model, so the mismatch runs see none from the metal share of R1 and R3.
+Every figure in this section comes from the sign-off run of commit a8f960f on 2026-12-21, made on a clean clone with an empty HOME by `bash .ci/run` (which ran `signoff run` on signoff/aros.toml and signoff/servo_core.toml), unless a table names another run. Its tables are kept in doc/results, written by `make results`, and the datasheet, doc/datasheet.rst, gives the same figures with the modes, noise and curves. servo_core is simulated from its extracted layout (capacitance only) in every bench, and bias, input_stage, output_stage and pole_zero from their schematics, with junction areas and estimated wire loads on their ports and each metal meander as an RC ladder with its estimated capacitance. Corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V, 125 C, res and cap low). Mismatch rows use 30 fixed-seed samples. The kit's metal 1 resistor has no mismatch model, so the mismatch runs see none from the metal share of R1 and R3.
 
-That run ended SIGNOFF OPEN for aros, with 30 of 34 rows met and the four open rows on the pending list (section 6), and SIGNOFF PASS for servo_core. Its four planted faults were all caught. It took 23 min 34 s of wall time on 8 cores and 168 min of CPU time (166 user, 2 system), as .ci/run printed.
+That run ended SIGNOFF OPEN for aros, with 31 of 34 rows met and the three open rows on the pending list (section 6), and SIGNOFF PASS for servo_core. Its four planted faults were all caught. It took 22 min 35 s of wall time on 8 cores and 165 min of CPU time (162 user, 2 system), as .ci/run printed.
 
 The table below lists each row of the specification with its figure at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Offset suppression, worse chopper phase (dB) | >= 40 | 81.1 | 82.3 | 75.9 | extracted servo_core, schematic stages |
-| Servo residual offset, \|mean\| + 3 sigma (uV) | <= 100 | 35.1 | | | extracted servo_core (both configurations) |
-| Pole-zero match fz2 against fp1, \|mean\| + 3 sigma (%) | <= 2 | 0.45 | | | extracted servo_core, schematic stages |
-| Function at typical, transient against AC gain (%) | +-1 | -0.020 | | | extracted servo_core, schematic stages |
+| Offset suppression, worse chopper phase (dB) | >= 40 | 81.3 | 82.5 | 76.4 | extracted servo_core, schematic stages |
+| Servo residual offset, \|mean\| + 3 sigma (uV) | <= 100 | 36.0 |  |  | extracted servo_core (both configurations) |
+| Pole-zero match fz2 against fp1, \|mean\| + 3 sigma (%) | <= 2 | 0.47 |  |  | extracted servo_core, schematic stages |
+| Function at typical, transient against AC gain (%) | +-1 | -0.020 |  |  | extracted servo_core, schematic stages |
 | Function at every corner (%) | +-1 | -0.020 | -0.036 | -0.013 | extracted servo_core, schematic stages |
 | Phase margin, input stage differential (deg) | >= 55 | 91.0 | 95.0 | 86.2 | extracted servo_core, schematic stages |
-| Phase margin, input stage common mode (deg) | >= 55 | 58.1 | 60.2 | 60.1 | extracted servo_core, schematic stages |
+| Phase margin, input stage common mode (deg) | >= 55 | 68.1 | 68.7 | 75.3 | extracted servo_core, schematic stages |
 | Phase margin, output stage differential (deg) | >= 55 | 74.8 | 80.3 | 66.9 | extracted servo_core, schematic stages |
 | Phase margin, output stage common mode (deg) | >= 55 | 65.3 | 68.2 | 60.1 | extracted servo_core, schematic stages |
 | Phase margin, servo loop (deg) | >= 55 | 90.0 | 90.0 | 90.0 | extracted servo_core, schematic stages |
-| Phase margin, servo amplifier in its integrator (deg) | >= 55 | 72.4 | 69.6 | 71.7 | extracted servo_core |
-| Phase margin, servo amplifier common mode (deg) | >= 55 | 65.8 | 65.8 | 62.8 | extracted servo_core |
+| Phase margin, servo amplifier in its integrator (deg) | >= 55 | 72.3 | 69.5 | 71.7 | extracted servo_core |
+| Phase margin, servo amplifier common mode (deg) | >= 55 | 65.7 | 65.9 | 62.6 | extracted servo_core |
 | Bias current after supply ramps, lower of two (uA) | 3 to 30 | 10.0 | 6.9 | 14.8 | schematic bias, whole channel |
-| Supply current, chopper clocked (mA) | <= 1.8 | 0.725 | | | extracted servo_core, schematic stages |
-| Output offset, \|mean\| + 3 sigma (mV) | <= 20 | 15.8 | | | model with the measured offsets |
+| Supply current, chopper clocked (mA) | <= 1.8 | 0.725 |  |  | extracted servo_core, schematic stages |
+| Output offset, \|mean\| + 3 sigma (mV) | <= 20 | 14.8 |  |  | model with the measured offsets |
 | High-pass corner (Hz) | <= 20 | 13.4 | 12.1 | 15.8 | model, parameters from block runs |
-| Model fx against transistors (%) | +-3 | -0.063 | -0.062 | -0.059 | model and transistors |
-| Gain drift 5 to 50 kHz, stretch (%) | <= 2 | 6.64, missed | 5.92 | 7.56 | model, res_xhigh_po without its coefficient (section 6) |
+| Model fx against transistors (%) | +-3 | -0.070 | -0.071 | -0.358 | model and transistors |
+| Gain drift 5 to 50 kHz, stretch (%) | <= 2 | 6.64, missed | 5.92 | 7.60 | model, res_xhigh_po without its coefficient (section 6) |
 | Logic bench failures | 0 | 0 | | | RTL in Icarus |
 | Unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
 | Setup slack, worst of slow and fast, 5 % derate (ns) | >= 0 | 498.4 | | | OpenROAD flow, sky130hd |
@@ -86,39 +86,39 @@ Each phase margin is the worse of two operating points, 0 mV and the 10 mV test 
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Offset suppression at every corner (dB) | >= 70 | 81.1 | 82.3 | 75.9 | extracted servo_core, schematic stages |
-| Supply rejection, input-referred, worst of 1, 10, 100 kHz and both phases (dB) | >= 80 | 115.4 | 114.1 | 114.3 | extracted servo_core, schematic stages |
+| Offset suppression at every corner (dB) | >= 70 | 81.3 | 82.5 | 76.4 | extracted servo_core, schematic stages |
+| Supply rejection, input-referred, worst of 1, 10, 100 kHz and both phases (dB) | >= 80 | 115.0 | 114.0 | 113.7 | extracted servo_core, schematic stages |
 | Output stage gain against R4/R2 at 200 Hz (%) | +-1 | -0.16 | -0.20 | -0.20 | extracted servo_core, schematic stages |
-| fz2 against fp1 with no mismatch, coil at 25 C (%) | +-1.2 | -0.05 | 1.01 | -1.02 | extracted servo_core, schematic stages |
-| fz2 against fp1 at ss_cold, \|mean\| + 3 sigma of 30 samples (%) | <= 2 | | 1.66 | | extracted servo_core, schematic stages |
-| DC current into ina, \|mean\| + 3 sigma (pA) | +-3.5 | 5.39, missed | | | extracted servo_core |
-| DC current into inb, \|mean\| + 3 sigma (pA) | +-3.5 | 5.37, missed | | | extracted servo_core |
-| Gain change 5 to 50 kHz from 25 C, transistors (%) | +-2 | -6.63, missed | -5.91 | -7.55 | extracted servo_core, schematic stages, res_xhigh_po without its coefficient (section 6) |
+| fz2 against fp1 with no mismatch, coil at 25 C (%) | +-1.2 | -0.06 | 1.01 | -1.05 | extracted servo_core, schematic stages |
+| fz2 against fp1 at ss_cold, \|mean\| + 3 sigma of 30 samples (%) | <= 2 |  | 1.62 |  | extracted servo_core, schematic stages |
+| DC current into ina, \|mean\| + 3 sigma (pA) | +-3.5 | 4.68, missed |  |  | extracted servo_core |
+| DC current into inb, \|mean\| + 3 sigma (pA) | +-3.5 | 4.66, missed |  |  | extracted servo_core |
+| Gain change 5 to 50 kHz from 25 C, transistors (%) | +-2 | -6.64, missed | -5.91 | -7.59 | extracted servo_core, schematic stages, res_xhigh_po without its coefficient (section 6) |
 | High-pass corner with margin (Hz) | <= 17 | 13.4 | 12.1 | 15.8 | model, parameters from block runs |
-| Input-referred noise at 20 kHz, .noise estimate, choppers held (nV/rtHz) | <= 45 | 40.6 | | | extracted servo_core, schematic stages |
+| Input-referred noise at 20 kHz, .noise estimate, choppers held (nV/rtHz) | <= 45 | 40.6 |  |  | extracted servo_core, schematic stages |
 | Current bandwidth of the coil path (MHz) | >= 5 | 20.0 | 7.06 | 27.2 | extracted servo_core, schematic stages |
-| Smallest vds - vdsat of the signal path's tails and mirrors (mV) | >= 100 | 154.2 | 74.8, missed | 132.4 | extracted servo_core, schematic stages |
+| Smallest vds - vdsat of the signal path's tails and mirrors (mV) | >= 100 | 181.9 | 108.0 | 145.7 | extracted servo_core, schematic stages |
 
 The same run also gave the figures below, which no row holds. The servo_off park figure is the larger distance of the two servo outputs from vref with servo_off = 1 and the test offset applied, and the offset bench fails above 20 mV.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Servo residual offset, mean and sigma of 30 samples (uV) | -2.05, 11.0 | | |
-| DC current into ina, mean and sigma of 30 samples (pA) | -0.47, 1.64 | | |
-| DC current into inb, mean and sigma of 30 samples (pA) | 0.45, 1.64 | | |
-| Output offset on the model, mean and sigma of 30 samples (mV) | -1.41, 4.79 | | |
-| fz2 against fp1, mean and sigma of 30 samples (%) | -0.05, 0.13 | 1.02, 0.21 | |
-| Servo loop gain T(0) from the chopped run, model (dB) | 76.6 | 77.4 | 72.3 |
+| Servo residual offset, mean and sigma of 30 samples (uV) | -2.22, 11.3 |  |  |
+| DC current into ina, mean and sigma of 30 samples (pA) | -0.36, 1.44 |  |  |
+| DC current into inb, mean and sigma of 30 samples (pA) | 0.34, 1.44 |  |  |
+| Output offset on the model, mean and sigma of 30 samples (mV) | -1.13, 4.57 |  |  |
+| fz2 against fp1, mean and sigma of 30 samples (%) | -0.07, 0.13 | 1.00, 0.21 |  |
+| Servo loop gain T(0) from the chopped run, model (dB) | 76.7 | 77.6 | 72.7 |
 | Crossover fx of the transistor channel (kHz) | 1.97 | 1.63 | 2.39 |
 | A1 unity-gain frequency, block run (MHz) | 10.8 | 7.6 | 13.3 |
 | Supply current of the logic, flow's power estimate at 1.8 V (uA) | 0.7 | | |
-| Servo outputs from vref while parked, larger of the two (mV) | 0.52 | 1.01 | 0.93 |
-| Servo equilibrium in the channel against Vos Rfb/Rc (%) | -0.37 | -0.93 | -0.003 |
-| Gain change 5 to 50 kHz from 25 C on the kit's own library, `make drift-kit` in the same CI run (%) | -0.50 | -0.97 | -1.15 |
+| Servo outputs from vref while parked, larger of the two (mV) | 0.42 | 0.46 | 0.67 |
+| Servo equilibrium in the channel against Vos Rfb/Rc (%) | -0.36 | -0.93 | -0.002 |
+| Gain change 5 to 50 kHz from 25 C on the kit's own library, `make drift-kit` in the same CI run (%) | -0.50 | -0.98 | -1.20 |
 
 The five largest noise contributors at 20 kHz and tt, printed by the noise bench, are A1's two NMOS loads (19.7 nV/rtHz each, 23.5 % of the output noise power each), the bench coil's resistor (18.1 nV/rtHz, 20.0 %) and A1's two input devices (9.9 nV/rtHz each, 6.0 % each).
 
-The error budget (`make budget`) adds the measured spreads as \|mean\| + 3 sigma of the root-sum-square. With the spreads of the run above (A1's and A2's offsets from the stage_offset runs inside model_offset, the servo's terms from servo_offset), its 3-sigma output offset is 16.9 mV against the design target of 14 mV, and 12.0 mV with the servo's schematic spreads. The input current sets the gap (section 6). The specification's row, which runs the model with each sample's measured offsets, gives 15.8 mV against 20 mV.
+The error budget (`make budget`) adds the measured spreads as \|mean\| + 3 sigma of the root-sum-square. With the spreads of the run above (A1's and A2's offsets from the stage_offset runs inside model_offset, the servo's terms from servo_offset), its 3-sigma output offset is 15.2 mV against the design target of 14 mV, and 12.0 mV with the servo's schematic spreads. The input current sets the gap (section 6). The specification's row, which runs the model with each sample's measured offsets, gives 14.8 mV against 20 mV.
 
 ### 3.1 Release from servo_off
 
@@ -162,7 +162,7 @@ servo_core is drawn by `layout/servo_core.tcl` in 596.6 by 320.9 um, shown below
 
 The project needs ngspice, xschem, Icarus Verilog, OpenVAF, Magic, netgen, KLayout, the OpenROAD flow under FLOW_HOME with its yosys and openroad, Python 3 with numpy, scipy, matplotlib and pytest, and the SKY130 kit under PDK_ROOT. It also needs `signoff`, the sign-off tool, which judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
 
-The first command builds the netlists and the logic and runs the channel at the typical corner. The second runs the tests, the drift bench on the kit's own ngspice library (`make drift-kit`, section 6) and the whole sign-off. On a clean clone with 8 cores, `bash .ci/run`, which runs both, took 23 min 34 s of wall time and 168 min of CPU time (section 3).
+The first command builds the netlists and the logic and runs the channel at the typical corner. The second runs the tests, the drift bench on the kit's own ngspice library (`make drift-kit`, section 6) and the whole sign-off. On a clean clone with 8 cores, `bash .ci/run`, which runs both, took 22 min 35 s of wall time and 165 min of CPU time (section 3).
 
 ```
 make channel
@@ -173,16 +173,14 @@ The Makefile makes its own Python environment in build/venv from requirements.tx
 
 ## 5. Documents
 
-`doc/datasheet.rst` is the channel's datasheet. `doc/design_review.rst` holds the review of the plan, the reviews of the first built channel (L1 to L9) and of the signed-off channel (M1 to M7), the review of the plan beyond the specification (P1 to P5), and the cover of each finding. `doc/results` holds the tables of the sign-off run that the README and the datasheet cite. `doc/failures.rst` keeps each design failure met on the way, with its cause and fix. `doc/plots` holds the curves that `make plots` draws from the sign-off run named in the datasheet (`make plots PLOTS_RUN=folder` takes another run's folder).
+`doc/datasheet.rst` is the channel's datasheet. `doc/design_review.rst` holds the review of the plan, the reviews of the first built channel (L1 to L9) and of the signed-off channel (M1 to M8), the review of the plan beyond the specification (P1 to P5), and the cover of each finding. `doc/results` holds the tables of the sign-off run that the README and the datasheet cite. `doc/failures.rst` keeps each design failure met on the way, with its cause and fix. `doc/plots` holds the curves that `make plots` draws from the sign-off run named in the datasheet (`make plots PLOTS_RUN=folder` takes another run's folder).
 
 ## 6. Open items
 
 The list in `signoff/pending` holds every row, cell and fault that is not built or not met, each with its reason.
 
-The gain drift rows, the stretch row gain_drift on the model and the project's own row on transistors, cannot be shown by the sign-off tool. R1 and R3 rise with the coil's resistance through their metal 1 share, and R2's res_xhigh_po share carries the kit's negative coefficient. The combined models that `signoff` loads put that coefficient on the model card of a resistor whose value is an expression of its voltage, where ngspice drops it, so the benches see R2 flat and a drift of 5.9 to 7.6 % (AROS design failures, section 44). The kit's own ngspice library keeps the coefficient, and `make drift-kit` runs the same drift bench on it as part of `make test` and fails outside 2 %. In the CI run above it gave -0.50 % (tt), -0.97 % (ss_cold) and -1.15 % (ff_hot). Both rows stay on the pending list with the reason "tool:".
+The gain drift rows, the stretch row gain_drift on the model and the project's own row on transistors, cannot be shown by the sign-off tool. R1 and R3 rise with the coil's resistance through their metal 1 share, and R2's res_xhigh_po share carries the kit's negative coefficient. The combined models that `signoff` loads put that coefficient on the model card of a resistor whose value is an expression of its voltage, where ngspice drops it, so the benches see R2 flat and a drift of 5.9 to 7.6 % (AROS design failures, section 44). The kit's own ngspice library keeps the coefficient, and `make drift-kit` runs the same drift bench on it as part of `make test` and fails outside 2 %. In the CI run above it gave -0.50 % (tt), -0.98 % (ss_cold) and -1.20 % (ff_hot). Both rows stay on the pending list with the reason "tool:".
 
-The DC current that the input chopper moves into each servo input is not met on the extracted layout. Its rows hold \|mean\| + 3 sigma at 3.5 pA, the value that the error budget allots, and the run above gave 5.39 pA (ina) and 5.37 pA (inb), with a sigma of 1.64 pA. Three designs of the input chopper are recorded in AROS design failures, section 32. Through Rs the current reaches the output at about 1.4 mV per pA. The specification's output offset row is met on the model at 15.8 mV.
-
-The servo amplifier's tail keeps 74.8 mV above vdsat at ss_cold, against the 100 mV of the headroom row, and its folded loads and MNcasref 94.8 and 88.8 mV. A1 and A2 keep 107 mV or more at every corner. A design with low-Vt PMOS cascodes and ib mirrors three times as wide met the row, but its low-Vt cascodes, once extracted, made the chopped servo transient more than four times slower, so it was reverted. Regular-Vt cascodes with a higher cascode bias are the next design to try (AROS design failures, sections 50 and 58).
+The DC current that the input chopper moves into each servo input is not met on the extracted layout. Its rows hold \|mean\| + 3 sigma at 3.5 pA, the value that the error budget allots, and the run above gave 4.68 pA (ina) and 4.66 pA (inb), with a sigma of 1.44 pA. Three designs of the input chopper are recorded in AROS design failures, section 32. Through Rs the current reaches the output at about 1.4 mV per pA. The specification's output offset row is met on the model at 14.8 mV.
 
 Only servo_core is drawn. bias, input_stage, output_stage and pole_zero are simulated from their schematics.
