@@ -401,7 +401,7 @@ With chop_clock running and servo_off = 0, the servo integrates the DC voltage a
 6.2 servo_off
 -------------
 
-While servo_off = 1, T-switches short each Cint, the servo amplifier sits in unity feedback, and both servo outputs stay at vref, so no offset is injected and the integrator holds no charge. With the 10 mV test offset applied, the servo outputs sit within 0.42 mV (tt), 0.46 mV (ss_cold) and 0.67 mV (ff_hot) of vref in the sign-off run, and the offset bench fails above 20 mV. On release the servo starts from zero and settles the channel's offset with its own time constant. The release bench applies the 10 mV test offset, holds the choppers in the crossed phase, and takes the time until the differential output stays within 10 mV of its final value (`make release`, `signoff sim` of 2026-12-21 on the circuit of 2151ae8, extracted servo_core).
+While servo_off = 1, T-switches short each Cint, the servo amplifier sits in unity feedback, and both servo outputs stay at vref, so no offset is injected and the integrator holds no charge. With the 10 mV test offset applied, the servo outputs sit within 0.42 mV (tt), 0.46 mV (ss_cold) and 0.67 mV (ff_hot) of vref in the sign-off run, and the offset bench fails above 20 mV. On release the servo starts from zero and settles the channel's offset with its own time constant. The release bench applies the 10 mV test offset, holds the choppers in the crossed phase, and takes the time until the differential output stays within 10 mV of its final value (`make release`, `signoff sim` of 2026-12-21 on the circuit of a8f960f, extracted servo_core).
 
 .. list-table::
    :header-rows: 1
@@ -415,10 +415,10 @@ While servo_off = 1, T-switches short each Cint, the servo amplifier sits in uni
      - 0.24
    * - ss_cold
      - 89.1
-     - 0.31
+     - 0.30
    * - ff_hot
      - 54.0
-     - 0.17
+     - 0.15
 
 6.3 Hold and reset
 ------------------
@@ -481,7 +481,7 @@ The specification's limit is 1.8 mA at tt.
 8. Noise
 ========
 
-ngspice has no periodic noise analysis, so the noise below is an estimate from .noise with the choppers held in the crossed phase and the servo running. The chopped servo's folded noise and the switches' sampled noise are not in it. It is referred to the coil EMF and includes the bench coil's own resistor noise. The tt figure at 20 kHz is the sign-off run's, and the table comes from the noise bench at each corner (`signoff sim` noise of 2026-12-21 on the circuit of 2151ae8, extracted servo_core), whose tt figures equal the sign-off run's.
+ngspice has no periodic noise analysis, so the noise below is an estimate from .noise with the choppers held in the crossed phase and the servo running. The chopped servo's folded noise and the switches' sampled noise are not in it. It is referred to the coil EMF and includes the bench coil's own resistor noise. The tt figure at 20 kHz is the sign-off run's, and the table comes from the noise bench at each corner (`signoff sim` noise of 2026-12-21 on the circuit of a8f960f, extracted servo_core), whose tt figures equal the sign-off run's.
 
 The estimates are listed below at each corner.
 
@@ -514,9 +514,9 @@ The estimates are listed below at each corner.
      - 30.7
      - 22.6
    * - Output noise, 10 Hz to 100 kHz (mV rms)
-     - 1.86
+     - 1.85
      - 2.21
-     - 1.74
+     - 1.73
 
 The project's own row holds the input-referred noise at 20 kHz at 45 nV/rtHz or less at tt. The noise bench ranks every noise generator at 20 kHz, and its five largest at tt are listed below.
 

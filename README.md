@@ -122,13 +122,13 @@ The error budget (`make budget`) adds the measured spreads as \|mean\| + 3 sigma
 
 ### 3.1 Release from servo_off
 
-`make release` parks the channel with the 10 mV test offset applied, releases servo_off at 1 ms with the choppers held, and prints the time until the differential output stays within 10 mV of its final value. The figures below come from that bench through `signoff sim` on 2026-12-21 on the circuit of 2151ae8, with the extracted servo_core. No limit applies.
+`make release` parks the channel with the 10 mV test offset applied, releases servo_off at 1 ms with the choppers held, and prints the time until the differential output stays within 10 mV of its final value. The figures below come from that bench through `signoff sim` on 2026-12-21 on the circuit of a8f960f, with the extracted servo_core. No limit applies.
 
 | Corner | Settling (ms) | Final output (mV) |
 |---|---|---|
 | tt | 70.4 | 0.24 |
-| ss_cold | 89.1 | 0.31 |
-| ff_hot | 54.0 | 0.17 |
+| ss_cold | 89.1 | 0.30 |
+| ff_hot | 54.0 | 0.15 |
 
 Before the park switches were added, the integrator wound up to the rails while parked and the channel took about 135 ms to settle at tt.
 
