@@ -668,4 +668,4 @@ perim=1.8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l123 sig_type=std_logic lab=vss}
-T {Djp and Djn keep both ends of R2x within a junction of the rails.\nThe kit's model turns R2x negative beyond about 360 V, and a\nsimulation that steps there stays there (AROS design failures, section 60).} 1420 80 0 0 0.2 0.2 {}
+T {Djp and Djn hold both ends of R2x below the junctions' breakdown, near 12 V.\nThe kit's model turns R2x negative beyond about 360 V, and a\nsimulation that steps there stays there (AROS design failures, section 60).} 1420 80 0 0 0.2 0.2 {}

@@ -616,7 +616,7 @@ Four planted faults, each a patch applied to a copy, were run in the same sign-o
      - logic_bench
      - caught
 
-The shortest bench of each block was also run once, outside CI, at eight crossings that the specification's ranges allow beyond the three corners (`make crossed`, run of 2026-12-21 on the circuit of a8f960f): slow and fast transistors at both ends of temperature and supply, resistors and capacitors against the transistors, and skewed transistors. Every row that those benches feed was met at every crossing. The smallest margins were 56.2 degrees for the output stage's common-mode loop and 57.1 degrees for the servo amplifier's, both at sf, 125 C, and 60.3 degrees for A1's common-mode loop at ss, -40 C with low resistors.
+The shortest bench of each block was also run once, outside CI, at eight crossings that the specification's ranges allow beyond the three corners (`make crossed`, run of 2026-12-21 on the circuit of a8f960f, extracted servo_core, the other leaves from their schematics): slow and fast transistors at both ends of temperature and supply, resistors and capacitors against the transistors, and skewed transistors. Every row that those benches feed was met at every crossing. The smallest margins were 56.2 degrees for the output stage's common-mode loop and 57.1 degrees for the servo amplifier's, both at sf, 125 C, and 60.3 degrees for A1's common-mode loop at ss, -40 C with low resistors.
 
 13. Open items
 ==============

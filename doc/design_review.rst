@@ -205,7 +205,7 @@ The channel as signed off, with servo_core extracted and the other leaves on the
    * - M8
      - At eight crossed corners beyond the locked three, A1's common-mode loop kept only 48.0 degrees (ss, -40 C, low resistors), and some 1 ms supply ramps and one parked operating point ended with Vx near 17 kV. One time step had carried R2's res_xhigh_po past the voltage at which the kit's model turns its resistance negative, and no junction bounded the nodes around it.
      - medium
-     - A1's CMFB pair is 14/0.6 um in two fingers, whose small gate takes the lag out of the sense node. A 0.45 by 0.45 um junction to vss sits on each summing node of A2 and on each node between R2's res_high_po units and R2x, so both ends of R2x stay within a diode drop of the rails (AROS design failures, sections 59 to 66).
+     - A1's CMFB pair is 14/0.6 um in two fingers, whose small gate takes the lag out of the sense node. A 0.45 by 0.45 um junction to vss sits on each summing node of A2 and on each node between R2's res_high_po units and R2x, so both ends of R2x stay between a diode drop below vss and the junction's breakdown near 12 V, far below the 360 V where the model turns negative (AROS design failures, sections 59 to 66).
      - `make crossed` (outside CI), every row met at every crossing; stability and startup rows at the locked corners.
 
 5. Review of the plan beyond the specification

@@ -329,7 +329,7 @@ The crossed-corner run of 2026-12-21 (`make crossed` on the circuit of 2151ae8) 
 60. Start-up and park runs caught in res_xhigh_po's negative branch
 ===================================================================
 
-The states of failure 59 came from a single time step. In the 1 ms ramp at sf, 125 C, 1.62 V, one step near 527 us (vdd about 0.85 V) put vxn at 244 V, and from there R2xn's body sat past the point where the kit's voltage term makes its resistance negative (about 360 V for this unit), so the step settled at 38 kV and stayed. The run repeats only with the sign-off's start-up file (`ngbehavior=hsa`), and only when the 10 us ramp runs first in the same ngspice process. The summing nodes and the node between R2's res_high_po units and R2x had no junction, so nothing in the model bounded them. Antenna diodes on the summing nodes alone cleared three of the four crossings, but at ss, -40 C with low resistors the next step left vxn clamped near 10 V and put the node inside R2 at -614 V, again with R2x negative. A 0.45 by 0.45 um diode from vss now sits on each summing node (Dantp, Dantn) and on each node between R2's units and R2x (Djp, Djn), so both ends of R2x stay within a junction of the rails. The four reverse-biased junctions add about 0.2 fF each and leak far less than the input current that the budget carries. With the junctions and A1's CMFB pair of section 65, `make crossed` of 2026-12-21 on the circuit of a8f960f met every row at all eight crossings, and the clean-clone sign-off run of the same commit met both pole-zero mismatch rows over 30 samples at tt and at ss_cold, with no sample on a false operating point.
+The states of failure 59 came from a single time step. In the 1 ms ramp at sf, 125 C, 1.62 V, one step near 527 us (vdd about 0.85 V) put vxn at 244 V, and from there R2xn's body sat past the point where the kit's voltage term makes its resistance negative (about 360 V for this unit), so the step settled at 38 kV and stayed. The run repeats only with the sign-off's start-up file (`ngbehavior=hsa`), and only when the 10 us ramp runs first in the same ngspice process. The summing nodes and the node between R2's res_high_po units and R2x had no junction, so nothing in the model bounded them. Antenna diodes on the summing nodes alone cleared three of the four crossings, but at ss, -40 C with low resistors the next step left vxn clamped near 10 V and put the node inside R2 at -614 V, again with R2x negative. A 0.45 by 0.45 um diode from vss now sits on each summing node (Dantp, Dantn) and on each node between R2's units and R2x (Djp, Djn), so both ends of R2x stay between a diode drop below vss and the junction's breakdown near 12 V, far below the 360 V where R2x turns negative. The four reverse-biased junctions add about 0.2 fF each and leak far less than the input current that the budget carries. With the junctions and A1's CMFB pair of section 65, `make crossed` of 2026-12-21 on the circuit of a8f960f met every row at all eight crossings, and the clean-clone sign-off run of the same commit met both pole-zero mismatch rows over 30 samples at tt and at ss_cold, with no sample on a false operating point.
 
 61. Servo amplifier headroom with regular-Vt cascodes
 =====================================================

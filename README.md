@@ -134,7 +134,7 @@ Before the park switches were added, the integrator wound up to the rails while 
 
 ### 3.2 Crossed corners
 
-The shortest bench of each block was run once, outside CI, at eight crossings that the specification's ranges allow (`make crossed`, configuration crossed/crossed.toml, run of 2026-12-21 on the circuit of a8f960f with the extracted servo_core): ss at 125 C and 1.62 V, ss at -40 C and 1.98 V, ff at 125 C and 1.62 V, ff at -40 C and 1.98 V, ss at -40 C with low resistors and capacitors, ff at 125 C with high ones, sf at 125 C and 1.62 V, and fs at -40 C and 1.98 V. The benches were offset, stability, startup, stage_gain and supply_rejection. Every row was met at every crossing, and the table below lists the worst figure of each.
+The shortest bench of each block was run once, outside CI, at eight crossings that the specification's ranges allow (`make crossed`, configuration crossed/crossed.toml, run of 2026-12-21 on the circuit of a8f960f with the extracted servo_core and the other leaves from their schematics): ss at 125 C and 1.62 V, ss at -40 C and 1.98 V, ff at 125 C and 1.62 V, ff at -40 C and 1.98 V, ss at -40 C with low resistors and capacitors, ff at 125 C with high ones, sf at 125 C and 1.62 V, and fs at -40 C and 1.98 V. The benches were offset, stability, startup, stage_gain and supply_rejection. Every row was met at every crossing, and the table below lists the worst figure of each.
 
 | Row | Limit | Worst | Crossing |
 |---|---|---|---|
@@ -150,7 +150,7 @@ The shortest bench of each block was run once, outside CI, at eight crossings th
 | Output stage gain against R4/R2 (%) | +-1 | -0.38 | ff, 125 C, 1.62 V |
 | Supply rejection (dB) | >= 80 | 111.8 | ss, 125 C, 1.62 V |
 
-The run before this one missed at some crossings (AROS design failures, sections 59 to 66). A1's common-mode loop kept only 48.0 degrees, and its CMFB pair is now 14/0.6 um, whose small gate takes the lag out of the sense node. Some 1 ms ramps and one parked operating point ended in states that no circuit reaches, with R2's res_xhigh_po past the voltage where the kit's model turns its resistance negative. Junctions on the summing nodes and on R2x's inner ends now keep both ends of R2x within a diode drop of the rails.
+The run before this one missed at some crossings (AROS design failures, sections 59 to 66). A1's common-mode loop kept only 48.0 degrees, and its CMFB pair is now 14/0.6 um, whose small gate takes the lag out of the sense node. Some 1 ms ramps and one parked operating point ended in states that no circuit reaches, with R2's res_xhigh_po past the voltage where the kit's model turns its resistance negative. Junctions on the summing nodes and on R2x's inner ends now hold both ends of R2x between a diode drop below vss and the junction's breakdown near 12 V, far below those voltages.
 
 ### 3.3 Layout
 
