@@ -43,11 +43,11 @@ The blocks are listed below.
    * - Block
      - Function
    * - input_stage (A1)
-     - Fully differential two-stage Miller transimpedance stage with its own CMFB, a PMOS input pair near weak inversion and long NMOS loads for low noise. R1 = 40 kohm and C1 = 28.4 pF per side (in pole_zero) set fp1 near 134 kHz.
+     - Fully differential two-stage Miller transimpedance stage with its own CMFB, a PMOS input pair near weak inversion and long NMOS loads for low noise. fp1 is the pole of V1 against the coil EMF, with the coil at 25 C. A1's loop gain against the coil's resistance places it near 134 kHz, below 1 / (2 pi R1 C1) with R1 = 40 kohm and C1 = 28.4 pF per side (in pole_zero).
    * - output_stage (A2)
      - Fully differential two-stage Miller stage with a folded-cascode first stage and its own CMFB. R2 = 40 kohm in (55 % res_xhigh_po), R4 = 2.76 Mohm in parallel with R3 + C3 back, so fx = 1 / (2 pi (R3 + R4) C3) and the zero fz2 cancels fp1. A 0.45 by 0.45 um junction to vss on each summing node and between R2's res_high_po units and R2x bounds both ends of R2x.
    * - pole_zero
-     - R1, C1, R3 and C3 of both sides in one leaf. R1 and R3 are 86 % metal 1 (0.14 um meander) and 14 % res_high_po, and R3 is longer than R1 by one trim segment. R2 is 55 % res_xhigh_po and 45 % res_high_po, so R1 / R2 rises with the coil's resistance.
+     - R1, C1, R3 and C3 of both sides in one leaf. R1 and R3 are 86 % metal 1 (0.14 um meander) and 14 % res_high_po, and R3 is longer than R1 by one trim segment, which places fz2 on fp1. Read against the coil current alone, fz2 falls below 1 / (2 pi R1 C1) by more than the pole-zero rows allow. R2 is 55 % res_xhigh_po and 45 % res_high_po, so R1 / R2 rises with the coil's resistance.
    * - servo_core
      - Chopped folded-cascode servo amplifier with a Miller second stage, an input chopper and two current-domain output choppers, Cint = 73.4 pF MIM per side, and park switches across Cint.
    * - servo network
@@ -245,7 +245,7 @@ The table below gives each figure's least and greatest value over the three corn
      - 
      - pA
      - extracted servo_core
-   * - Pole-zero match fz2 against fp1, \|mean\| + 3 sigma
+   * - Pole-zero match fz2 against fp1 (V1 against the coil EMF), \|mean\| + 3 sigma
      - -2 to 2; own row at ss_cold -2 to 2
      - 
      - 0.47

@@ -29,7 +29,7 @@ The leaf cells are xschem schematics, which are the sources and are edited direc
 | bias | `cells/bias.sch` | constant-gm reference with start-up, three cascoded 10 uA sinks |
 | input_stage | `cells/input_stage.sch` | A1, fully differential two-stage Miller with CMFB; a 150/2.5 um PMOS pair near weak inversion and long 23.25/8 um NMOS loads for low noise |
 | output_stage | `cells/output_stage.sch` | A2, two-stage Miller with a folded-cascode first stage and its CMFB; R2 = 40 kohm (10 res_high_po units of 1.82 kohm and one res_xhigh_po unit of 21.8 kohm, 5.73 by 61.8 um), R4 = 2.76 Mohm; a 0.45 by 0.45 um junction to vss on each summing node and on each node between R2's res_high_po units and R2x |
-| pole_zero | `cells/pole_zero.sch` | R1 and C1 of A1, R3 and C3 of A2, both sides in one leaf; R1 = 40 kohm (a 28.3 mm metal 1 meander, 0.14 um wide, and 3 res_high_po units), C1 = 8 MIM units (28.4 pF), R3 = R1 and the trim R3trim, C3 = C1; each meander simulated as a five-section RC ladder with its estimated capacitance to the substrate (0.22 pF) |
+| pole_zero | `cells/pole_zero.sch` | R1 and C1 of A1, R3 and C3 of A2, both sides in one leaf; R1 = 40 kohm (a 28.3 mm metal 1 meander, 0.14 um wide, and 3 res_high_po units), C1 = 8 MIM units (28.4 pF), R3 = R1 and the trim R3trim, which places fz2 on fp1 as read from V1 against the coil EMF, C3 = C1; each meander simulated as a five-section RC ladder with its estimated capacitance to the substrate (0.22 pF) |
 | servo_core | `cells/servo_core.sch`, `layout/servo_core.tcl` | folded-cascode servo amplifier with a tracking cascode bias, input chopper, two current-domain output quads, Miller stage, CMFB, Cint = 73.4 pF MIM per side, park T-switches across Cint; drawn in Magic |
 | chopper, chopper_mbb | `cells/chopper*.sch` | CMOS cross-coupled switch quads with their own phase drivers: break-before-make at the servo inputs (low-Vt NMOS 0.42/0.15 um with minimum PMOS halves), make-before-break in the amplifier's current paths |
 | servo | `spice/servo.spice` | servo_core, four Rs of 20 Mohm and two Rfb of 309 kohm |
@@ -60,7 +60,7 @@ The table below lists each row of the specification with its figure at each corn
 |---|---|---|---|---|---|
 | Offset suppression, worse chopper phase (dB) | >= 40 | 81.3 | 82.5 | 76.4 | extracted servo_core, schematic stages |
 | Servo residual offset, \|mean\| + 3 sigma (uV) | <= 100 | 36.0 |  |  | extracted servo_core (both configurations) |
-| Pole-zero match fz2 against fp1, \|mean\| + 3 sigma (%) | <= 2 | 0.47 |  |  | extracted servo_core, schematic stages |
+| Pole-zero match fz2 against fp1 (V1 against the coil EMF), \|mean\| + 3 sigma (%) | <= 2 | 0.47 |  |  | extracted servo_core, schematic stages |
 | Function at typical, transient against AC gain (%) | +-1 | -0.020 |  |  | extracted servo_core, schematic stages |
 | Function at every corner (%) | +-1 | -0.020 | -0.036 | -0.013 | extracted servo_core, schematic stages |
 | Phase margin, input stage differential (deg) | >= 55 | 91.0 | 95.0 | 86.2 | extracted servo_core, schematic stages |
