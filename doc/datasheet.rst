@@ -43,7 +43,7 @@ The blocks are listed below.
    * - Block
      - Function
    * - input_stage (A1)
-     - Fully differential two-stage Miller transimpedance stage with its own CMFB, a PMOS input pair near weak inversion and long NMOS loads for low noise. fp1 is the pole of V1 against the coil EMF, with the coil at 25 C. A1's loop gain against the coil's resistance places it near 134 kHz, below 1 / (2 pi R1 C1) with R1 = 40 kohm and C1 = 28.4 pF per side (in pole_zero).
+     - Fully differential two-stage Miller transimpedance stage with its own CMFB, a PMOS input pair near weak inversion and long NMOS loads for low noise. fp1 is the pole of V1 against the coil EMF, with the coil at 25 C. A1's loop gain against the coil's resistance places it near 134 kHz at tt (poles bench, extracted servo_core and schematic stages, clean-clone CI run of 3fc2f0e on 2026-12-21, whose circuit is that of a8f960f), below 1 / (2 pi R1 C1) with R1 = 40 kohm and C1 = 28.4 pF per side (in pole_zero).
    * - output_stage (A2)
      - Fully differential two-stage Miller stage with a folded-cascode first stage and its own CMFB. R2 = 40 kohm in (55 % res_xhigh_po), R4 = 2.76 Mohm in parallel with R3 + C3 back, so fx = 1 / (2 pi (R3 + R4) C3) and the zero fz2 cancels fp1. A 0.45 by 0.45 um junction to vss on each summing node and between R2's res_high_po units and R2x bounds both ends of R2x.
    * - pole_zero
